@@ -1,0 +1,261 @@
+import os
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from fagtwostepadc import cosim, ngspice  # noqa: E402
+from fagtwostepadc.codes import LSB  # noqa: E402
+
+# BENCH CONDITIONS
+VCM_INPUT = 0.35
+REFERENCES = {"VRT": 0.30, "VCM": 0.15, "VRB": 0.00, "VCMV": 0.35}
+IBIAS = 21e-6          # pulled out of the IBIAS pin, 7 uA for each VTC
+THRESHOLDS = [(j - 4) * 0.075 for j in range(1, 8)]
+VTCS = ("lo", "mid", "hi")
+OWN_LATCH = {"lo": 0, "mid": 8, "hi": 16}
+IMPLANT = {"lo": (0, 1), "mid": (0, 0), "hi": (1, 0)}   # (CALUP, CALDN) for r = -8, 0, +8 LSB
+TRIM_PINS = {"lo": "TRIM_LO", "mid": "TRIM_MID", "hi": "TRIM_HI"}
+OPTIONS = ".option method=gear reltol=2e-3 trtol=20"
+FINE_LOAD = {"top": "300f", "fire": "45f"}   # three VTC inputs and FIRE gates with wiring
+
+
+@dataclass
+class Setting:
+    """Corner and files handed over by signoff."""
+
+    corner: str
+    vdd: float
+    folder: Path
+    header: Path
+    netlist: Path
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            return cls(corner=os.environ["SIGNOFF_CORNER"], vdd=float(os.environ["SIGNOFF_VDD"]),
+                       folder=Path(os.environ["SIGNOFF_DIR"]), header=Path(os.environ["SIGNOFF_HEADER"]),
+                       netlist=Path(os.environ["SIGNOFF_NETLIST"]))
+        except KeyError as missing:
+            raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
+
+
+@dataclass
+class Timing:
+    """Bench clock: hold from t = 0, then one warm-up conversion before sampling(0).
+    The first conversion after the operating point starts from floating top plates
+    and is not used."""
+
+    rate: float = 200e6
+    edge: float = 50e-12
+
+    @property
+    def period(self):
+        return 1.0 / self.rate
+
+    @property
+    def first_fall(self):
+        return 0.5e-9 + 2 * self.period
+
+    def sampling(self, n):
+        return self.first_fall + n * self.period
+
+    def capture(self, n):
+        return self.sampling(n) + self.period / 2
+
+    def clock(self, vdd):
+        high = self.period / 2 - self.edge
+        return [f"VCLKS CLKS 0 PULSE(0 {vdd} {0.5e-9 + self.period / 2:.4e} {self.edge:.3e} {self.edge:.3e} "
+                f"{high:.4e} {self.period:.4e})", "RCLK CLKS CLK 50"]
+
+
+@dataclass
+class Controls:
+    cal: int = 0
+    calup: int = 0
+    caldn: int = 0
+    search: int = 0
+    trims: dict = field(default_factory=lambda: {"lo": 8, "mid": 8, "hi": 8})
+
+    def levels(self):
+        values = {"CAL": self.cal, "CALUP": self.calup, "CALDN": self.caldn, "SEARCH": self.search}
+        for vtc, pin in TRIM_PINS.items():
+            for bit in (3, 2, 1, 0):
+                values[f"{pin}{bit}"] = (self.trims[vtc] >> bit) & 1
+        return values
+
+
+# DECK PIECES
+
+def core_ports():
+    ports = "VDD VSS INP INM CLK VRT VCM VRB VCMV IBIAS CAL CALUP CALDN SEARCH".split()
+    for name in TRIM_PINS.values():
+        ports += [f"{name}{bit}" for bit in (3, 2, 1, 0)]
+    return ports + ["CAP"] + [f"C{j}" for j in range(1, 8)] + [f"F{i}" for i in range(17)]
+
+
+def core_instance():
+    ports = core_ports()
+    lines = ["XDUT " + " ".join(ports[:14])]
+    for start in range(14, len(ports), 12):
+        lines.append("+ " + " ".join(ports[start:start + 12]))
+    lines[-1] += " adc_core"
+    return lines
+
+
+def front_instance():
+    """The front end alone, loaded by the fine stage's input capacitance, for benches
+    that read only the coarse decisions."""
+    return ["XFRONT VDD VSS INP INM CLK VRT VCM VRB VCMV CAL CALUP CALDN TOPP TOPM FIRE CAP "
+            + " ".join(f"C{j}" for j in range(1, 8)) + " adc_front",
+            f"CFINEP TOPP 0 {FINE_LOAD['top']}", f"CFINEM TOPM 0 {FINE_LOAD['top']}",
+            f"CFIRE FIRE 0 {FINE_LOAD['fire']}", "CCAP CAP 0 5f",
+            *[f"CL{pin} {pin} 0 2f" for pin in [f"C{j}" for j in range(1, 8)]]]
+
+
+def front_controls(setting):
+    return controls(setting, {"CAL": 0, "CALUP": 0, "CALDN": 0})
+
+
+def supplies(vdd):
+    lines = [f"VVDD VDD 0 {vdd}", "VVSS VSS 0 0"]
+    for name, value in REFERENCES.items():
+        lines += [f"V{name}S {name}S 0 {value}", f"R{name} {name}S {name} 10"]
+    return lines + [f"IIBIAS IBIAS 0 {IBIAS}"]
+
+
+def controls(setting, levels, parametric=False):
+    """Static control pins through 1 kohm, as from the logic's outputs. Parametric pins
+    are .params that a .control loop can alter between runs."""
+    lines = []
+    if parametric:
+        lines.append(".param " + " ".join(f"p_{pin.lower()}={level}" for pin, level in levels.items()))
+    for pin, level in levels.items():
+        value = f"{{{setting.vdd}*p_{pin.lower()}}}" if parametric else f"{setting.vdd * level}"
+        lines += [f"V{pin}S {pin}S 0 {value}", f"R{pin} {pin}S {pin} 1k"]
+    return lines
+
+
+def staircase(values, timing):
+    """Differential input through 50 ohm per pin. Sample n holds values[n], a number
+    in volts or a parameter expression; each step is taken 0.5 ns after the previous
+    sampling edge, while the C-DAC holds."""
+    def level(value, sign):
+        if isinstance(value, str):
+            return f"{{{VCM_INPUT}{'+' if sign > 0 else '-'}({value})/2}}"
+        return f"{VCM_INPUT + sign * value / 2:.6f}"
+
+    lines = []
+    for pin, sign in (("INP", 1), ("INM", -1)):
+        points = [(0.0, level(values[0], sign))]
+        for n in range(1, len(values)):
+            start = timing.sampling(n - 1) + 0.5e-9
+            points += [(start, points[-1][1]), (start + 100e-12, level(values[n], sign))]
+        pwl = " ".join(f"{t:.6e} {v}" for t, v in points)
+        lines += [f"V{pin}S {pin}S 0 PWL({pwl})", f"R{pin} {pin}S {pin} 50"]
+    return lines
+
+
+def logic_loads():
+    return [f"CL{pin} {pin} 0 2f" for pin in [f"C{j}" for j in range(1, 8)] + [f"F{i}" for i in range(17)]]
+
+
+def includes(setting):
+    return [f".include {setting.header}", f".include {setting.netlist}",
+            f".include {ROOT / 'circuit' / 'adc_core.spice'}"]
+
+
+def run(setting, name, text, minutes=30):
+    """Write and run one deck in the bench folder; returns its log and run seconds."""
+    deck = setting.folder / f"{name}.sp"
+    deck.write_text(text)
+    start = time.time()
+    log = ngspice.run(deck, timeout=minutes * 60)
+    return log, time.time() - start
+
+
+# TRIM SEARCH
+
+def implant(setting, timing, vtcs=VTCS):
+    """CALUP and CALDN for the search: conversion n implants the reference of vtcs[n]
+    (CALDN for r = -8 LSB, none for 0, CALUP for +8 LSB) while p_cal is 1. Each level
+    changes during the track phase ahead of its conversion, when the calibration unit
+    switches are held open."""
+    lines = []
+    for index, pin in enumerate(("CALUP", "CALDN")):
+        points = [(0.0, IMPLANT[vtcs[0]][index])]
+        for n, vtc in enumerate(vtcs[1:], start=1):
+            change = timing.capture(n - 1) + 0.5e-9
+            points += [(change, points[-1][1]), (change + 50e-12, IMPLANT[vtc][index])]
+        pwl = " ".join(f"{t:.5e} {{{setting.vdd * level}*p_cal}}" for t, level in points)
+        lines += [f"V{pin}S {pin}S 0 PWL({pwl})", f"R{pin} {pin}S {pin} 1k"]
+    return lines
+
+
+def search_control(setting, timing, vtcs=VTCS):
+    """Control lines of the calibration search. Each successive approximation step is
+    one transient of one conversion per VTC, read from that VTC's own latch. A larger
+    code moves the crossing toward larger r, so a latch that reads 1 (residue above
+    the crossing) keeps the trial bit."""
+    stop = timing.capture(len(vtcs) - 1) + 0.1e-9
+    # State vectors live in the const plot, which every later transient can see.
+    lines = ["setplot const", "alterparam p_cal = 1", "alterparam p_search = 1"]
+    for vtc in vtcs:
+        pin = TRIM_PINS[vtc].lower()
+        lines += [f"alterparam p_{pin}{bit} = 0" for bit in (3, 2, 1, 0)]
+        lines += [f"let d{bit}_{vtc} = 0" for bit in (3, 2, 1, 0)]
+    for bit in (3, 2, 1, 0):
+        lines += [f"alterparam p_{TRIM_PINS[vtc].lower()}{bit} = 1" for vtc in vtcs]
+        lines += ["reset", f"tran 100p {stop:.4e}"]
+        for n, vtc in enumerate(vtcs):
+            lines += [f"meas tran latch find v(F{OWN_LATCH[vtc]}) at={timing.capture(n):.4e}",
+                      f"echo \"# search {vtc} bit {bit} latch $&latch\"", f"if latch < {setting.vdd / 2}", f"  alterparam p_{TRIM_PINS[vtc].lower()}{bit} = 0", "else",
+                      f"  let d{bit}_{vtc} = 1", "end"]
+    for vtc in vtcs:
+        lines += [f"let code = 8*d3_{vtc} + 4*d2_{vtc} + 2*d1_{vtc} + d0_{vtc}", f"echo \"trim_{vtc} = $&code\""]
+    return lines + ["alterparam p_cal = 0", "alterparam p_search = 0"]
+
+
+def search_deck(setting, timing, vtcs=VTCS):
+    stop = timing.capture(len(vtcs) - 1) + 0.1e-9
+    levels = Controls().levels()
+    del levels["CALUP"], levels["CALDN"]
+    lines = [f"trim search at {setting.corner}", *includes(setting), *supplies(setting.vdd),
+             *timing.clock(setting.vdd), *controls(setting, levels, parametric=True),
+             *implant(setting, timing, vtcs), *staircase([0.0], timing), *core_instance(), *logic_loads(),
+             OPTIONS, f".tran 100p {stop:.4e}", ".save " + " ".join(f"v(F{OWN_LATCH[v]})" for v in vtcs),
+             ".control", *search_control(setting, timing, vtcs), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def search(setting, timing, vtcs=VTCS):
+    log, seconds = run(setting, "search", search_deck(setting, timing, vtcs))
+    figures = ngspice.read_figures(log)
+    codes = dict(zip(vtcs, (int(v) for v in ngspice.require(figures, [f"trim_{v}" for v in vtcs], "search"))))
+    return codes, seconds
+
+
+# CONVERSIONS
+
+def conversion_deck(setting, timing, values, levels, title, waveform="codes.txt", encoder=True):
+    """The whole converter on a staircase of inputs, one conversion each; writes the
+    capture clock, C, F and (with the encoder) D as wrdata columns."""
+    stop = timing.capture(len(values)) + 0.2e-9
+    nodes = ["CAP"] + [f"C{j}" for j in range(1, 8)] + [f"F{i}" for i in range(17)]
+    lines = [title, *includes(setting), *supplies(setting.vdd), *timing.clock(setting.vdd),
+             *controls(setting, levels), *staircase(values, timing), *core_instance()]
+    if encoder:
+        subcircuit = cosim.write_subcircuit(setting.folder)
+        lines += [f".include {subcircuit.name}", f"VRSTN RSTN 0 PWL(0 0 1n 0 1.05n {setting.vdd})",
+                  "XENC RSTN CAP " + " ".join(nodes[1:]) + " D0 D1 D2 D3 D4 D5 VDD VSS encoder_cosim"]
+        nodes += [f"D{b}" for b in range(6)]
+    else:
+        lines += logic_loads()
+    saved = " ".join(f"v({node})" for node in nodes)
+    lines += [OPTIONS, f".tran 100p {stop:.4e}", f".save {saved}", ".control", "run",
+              "set wr_singlescale", "set wr_vecnames", f"wrdata {waveform} {saved}", "rusage totiter",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", nodes

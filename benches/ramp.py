@@ -1,0 +1,119 @@
+import argparse
+import sys
+
+import numpy as np
+
+import converter
+from fagtwostepadc import codes as codebook
+from fagtwostepadc import ngspice, waveforms
+from fagtwostepadc.linearity import ramp_figures
+
+SAMPLES = 128
+
+
+def ramp_values(samples):
+    step = 0.6 / samples
+    return [-0.3 + (k + 0.5) * step for k in range(samples)]
+
+
+def crossings(scale, values, level, rising=True):
+    above = values > level
+    edges = np.flatnonzero(~above[:-1] & above[1:]) if rising else np.flatnonzero(above[:-1] & ~above[1:])
+    fraction = (level - values[edges]) / (values[edges + 1] - values[edges])
+    return scale[edges] + fraction * (scale[edges + 1] - scale[edges])
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--rate", type=float, default=200e6)
+    parser.add_argument("--inputs", help="file of differential inputs in volts, one a line, instead of the ramp")
+    parser.add_argument("--trim", nargs=3, type=int, metavar=("LO", "MID", "HI"),
+                        help="trim codes to use instead of running the search")
+    args = parser.parse_args()
+
+    setting = converter.Setting.from_environment()
+    timing = converter.Timing(rate=args.rate)
+    if args.inputs:
+        values = [float(line) for line in open(args.inputs) if line.strip() and not line.startswith("#")]
+    else:
+        values = ramp_values(SAMPLES)
+
+    # TRIM SEARCH
+    if args.trim:
+        trims, search_seconds = dict(zip(converter.VTCS, args.trim)), 0.0
+    else:
+        trims, search_seconds = converter.search(setting, timing)
+    for vtc, code in trims.items():
+        print(f"trim_{vtc} = {code}")
+
+    # CONVERSIONS
+    # One conversion more than there are samples, because the encoder answers a cycle late.
+    levels = converter.Controls(trims=trims).levels()
+    deck, nodes = converter.conversion_deck(setting, timing, values + [0.0], levels,
+                                            f"ramp at {setting.corner}, {args.rate / 1e6:g} MS/s")
+    deck = deck.replace(".save ", ".save v(xdut.fire) v(xdut.topp) v(xdut.topm) ", 1)
+    deck = deck.replace("wrdata codes.txt ", "wrdata codes.txt v(xdut.fire) v(xdut.topp) v(xdut.topm) ", 1)
+    log, seconds = converter.run(setting, "ramp", deck, minutes=55)
+    stop = timing.capture(len(values)) + 0.2e-9
+    record = waveforms.read_wrdata(setting.folder / "codes.txt", stop_time=stop)
+
+    # CODES
+    vdd = setting.vdd
+    read_at = [timing.capture(n + 1) + 1.0e-9 for n in range(len(values))]
+    output = codebook.sample_codes(record, [f"v(D{b})" for b in range(6)], read_at, vdd)
+    capture_at = [timing.capture(n) + 0.1e-9 for n in range(len(values))]
+    coarse = codebook.sample_bits(record.scale, {f"C{j}": record[f"v(C{j})"] for j in range(1, 8)}, capture_at, vdd)
+    fine = codebook.sample_bits(record.scale, {f"F{i}": record[f"v(F{i})"] for i in range(17)}, capture_at, vdd)
+    k, m = coarse.sum(axis=1), fine.sum(axis=1)
+    expected = np.clip(8 * k + m - 5, 0, 63)
+    figures = ramp_figures(output, np.array(values))
+
+    # RESIDUE GAIN AT FIRE
+    fire = crossings(record.scale, record["v(xdut.fire)"], vdd / 2)
+    fire = np.array([fire[(fire > timing.sampling(n)) & (fire < timing.capture(n))][0] for n in range(len(values))])
+    difference = record["v(xdut.topm)"] - record["v(xdut.topp)"]
+    residue = np.interp(fire, record.scale, difference)
+    ideal_residue = np.array(values) - (8 * k - 28) * codebook.LSB
+    alpha = np.polyfit(ideal_residue, residue, 1)[0]
+
+    # The residue must have settled when FIRE rises. The VTCs disturb the plates once
+    # they fire, so the movement over the last 100 ps before FIRE stands for what is
+    # still to come.
+    earlier = np.interp(fire - 0.1e-9, record.scale, difference)
+    settling = np.max(np.abs(residue - earlier)) / (alpha * codebook.LSB)
+
+    # Last fine decision (a rising F) against the capture edge, which must come later.
+    margins = []
+    for n in range(len(values)):
+        cap = crossings(record.scale, record["v(CAP)"], vdd / 2)
+        cap = cap[(cap > timing.sampling(n)) & (cap < timing.sampling(n) + timing.period)][0]
+        last = timing.sampling(n)
+        for i in range(17):
+            edges = crossings(record.scale, record[f"v(F{i})"], vdd / 2)
+            edges = edges[(edges > timing.sampling(n)) & (edges < cap + 0.25e-9)]
+            if len(edges):
+                last = max(last, edges.max())
+        margins.append(cap - last)
+
+    for n, (vd, code) in enumerate(zip(values, output)):
+        print(f"# sample {n}: vd {vd * 1e3:+8.3f} mV  k {k[n]}  m {m[n]:2d}  code {code:2d}  "
+              f"ideal {codebook.ideal_code(vd):2d}  fire {(fire[n] - timing.sampling(n)) * 1e9:.3f} ns")
+    print(f"missing_codes = {figures.missing_codes}")
+    print(f"max_error_lsb = {figures.max_error_lsb}")
+    print(f"encoder_mismatches = {int(np.sum(output != expected))}")
+    print(f"alpha = {alpha:.4f}")
+    print(f"residue_settling_lsb = {settling:.3f}")
+    print(f"capture_margin_ns = {min(margins) * 1e9:.3f}")
+    print(f"fire_after_sampling_ns = {np.max(fire - np.array([timing.sampling(n) for n in range(len(values))])) * 1e9:.4f}")
+    print(f"search_seconds = {search_seconds:.1f}")
+    print(f"seconds_per_conversion = {seconds / (len(values) + 1):.2f}")
+    if figures.missing:
+        print(f"# missing codes: {figures.missing}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, waveforms.WaveformError, codebook.UndecidedBitError, ValueError) as error:
+        print(f"ramp: {error}", file=sys.stderr)
+        sys.exit(1)

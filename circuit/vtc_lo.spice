@@ -1,0 +1,67 @@
+.subckt vtc_lo VDD VSS INP INM FIRE IBIAS SEARCH T3 T2 T1 T0 OUTP OUTM
+
+* INPUT PAIR
+* INM units charge SP and INP units charge SM, so SP leads for INP above INM. Two INP units against
+* four INM units, with the skew cap below, put the crossing at about -34.5 mV (r = -8 LSB). Note that
+* with PMOS units the wider half sits on INM, so the 4:2 ratio of an NMOS design becomes 2:4 here.
+* The two idle units balance the drain load of SM against SP.
+XU1 SP INM TAIL TAIL sg13_lv_pmos w=16u l=0.13u ng=4    $ 2.1 um2 unit, 1.5 mV sigma, moderate inversion
+XU2 SP INM TAIL TAIL sg13_lv_pmos w=16u l=0.13u ng=4
+XU3 SP INM TAIL TAIL sg13_lv_pmos w=16u l=0.13u ng=4
+XU4 SP INM TAIL TAIL sg13_lv_pmos w=16u l=0.13u ng=4
+XU5 SM INP TAIL TAIL sg13_lv_pmos w=16u l=0.13u ng=4
+XU6 SM INP TAIL TAIL sg13_lv_pmos w=16u l=0.13u ng=4
+XD1 SM VDD TAIL TAIL sg13_lv_pmos w=16u l=0.13u ng=4    $ idle unit, drain load only
+XD2 SM VDD TAIL TAIL sg13_lv_pmos w=16u l=0.13u ng=4    $ idle unit, drain load only
+
+* TAIL
+XBIAS IBIAS IBIAS VDD VDD sg13_lv_pmos w=2u l=0.3u      $ 7 uA reference leg
+XCS TAILS IBIAS VDD VDD sg13_lv_pmos w=40u l=0.3u ng=8  $ 20:1 mirror, 140 uA tail
+XSW TAIL FIREB TAILS VDD sg13_lv_pmos w=20u l=0.13u ng=4 $ 25 mV drop at 140 uA
+* The tail idles near the input level and must rise about 0.4 V at FIRE. The cap on TAILS is recharged
+* to VDD while idle and lifts the tail in 70 ps instead of 130 ps, which brings the output 130 ps earlier.
+XRES TAILS VSS cap_cmim w=9u l=9u                       $ 125 fF reservoir
+
+* FIRE AND RESET
+XFN FIREB FIRE VSS VSS sg13_lv_nmos w=2u l=0.13u        $ drives the tail switch and both resets
+XFP FIREB FIRE VDD VDD sg13_lv_pmos w=4u l=0.13u
+XRP SP FIREB VSS VSS sg13_lv_nmos w=1u l=0.13u          $ clears SP and the tail charge in 0.7 ns at ss_cold
+XRM SM FIREB VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* GAIN BOOST AND LINEARISER
+* The cross-coupled pair and the opposing diodes share a tail that opens only while both AP and AM
+* are high. Once the leading side has tripped the boost is removed, so the lagging node can never
+* latch and its edge always arrives.
+XBP SM SP SB VSS sg13_lv_nmos w=3u l=0.13u              $ boost, adds about 8% of gain at this tail current
+XBM SP SM SB VSS sg13_lv_nmos w=3u l=0.13u
+XLP SP SP SB VSS sg13_lv_nmos w=0.75u l=0.13u           $ linearising diode, 1:4 of the boost
+XLM SM SM SB VSS sg13_lv_nmos w=0.75u l=0.13u
+XBT1 SB AP SB2 VSS sg13_lv_nmos w=0.3u l=1u             $ long device limits the boost current to 28 uA
+XBT2 SB2 AM VSS VSS sg13_lv_nmos w=0.3u l=1u
+
+* OUTPUT STAGES
+* AP and AM are precharged while FIRE is low and fall when SP or SM passes the NMOS threshold.
+* The weak output PMOS then gives rising edges of about 450 ps (10 to 90 percent) into the
+* interpolator, slow enough to average edges of neighbouring VTCs that are 80 ps apart.
+XAPN AP SP VSS VSS sg13_lv_nmos w=4u l=0.13u            $ trip at about 0.5 V on SP
+XAPP AP FIRE VDD VDD sg13_lv_pmos w=0.5u l=0.13u        $ precharge only
+XAMN AM SM VSS VSS sg13_lv_nmos w=4u l=0.13u
+XAMP AM FIRE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XOPP OUTP AP VDD VDD sg13_lv_pmos w=1.8u l=0.13u        $ sets the slow edge into 64 interpolator units
+XOPN OUTP AP VSS VSS sg13_lv_nmos w=1u l=0.13u          $ holds OUTP low while idle
+XOMP OUTM AM VDD VDD sg13_lv_pmos w=1.8u l=0.13u
+XOMN OUTM AM VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* TRIM
+XTRIM VDD VSS SP SM SEARCH T3 T2 T1 T0 vtc_trim
+* At a 140 uA tail the unit ratio alone puts the crossing beyond -45 mV, from the current density
+* and from kickback of the other VTCs through the shared top plates. A fixed cap of six trim units on
+* SP pulls it back to -8 LSB, and it scales with the gain over corners like the trim step.
+XSKEW SP VDD SP VSS sg13_lv_nmos w=2.52u l=0.7u ng=6     $ six trim units
+
+* WIRING ESTIMATES
+CwSP SP VSS 3f                                          $ estimated wire, drain bus of the unit array
+CwSM SM VSS 3f
+CwOP OUTP VSS 10f                                       $ estimated wire, route to the interpolator
+CwOM OUTM VSS 10f
+.ends

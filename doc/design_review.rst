@@ -1,0 +1,169 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it
+(findings R1 to R13), and a second reading of the plan added four cases
+(R14 to R17). Findings R18 onward were met while the circuits were built. Each
+row names the test or run that covers it; a status of *open* means the run
+exists and does not yet pass, *pending* means the part it needs is not built.
+The figures behind each status are in the README's results table and in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 17 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R1
+     - With slow, merging edges the interpolator weights become load times
+       slope, so unequal VTC loads move crossing 4 by 1 LSB and codes 8k-1 and
+       8k go missing.
+     - serious
+     - Dummy inverters give every VTC output the load of 64 units; the
+       interpolator bench is driven by the real VTCs.
+     - tdi bench (17 crossings), ramp
+     - see README
+   * - R2
+     - A 4-bit trim of about 4 mV steps cannot reach the offset range, and a
+       search that keeps the last code below the reference leaves a whole step.
+     - serious
+     - Trim figures referred to the converter input, about 6 mV steps over
+       -8 to +7 steps, SEARCH adds half a step while the search runs.
+     - vtc_offset (untrimmed, trimmed, codes), vtc_gain (trim step)
+     - see README
+   * - R3
+     - With INP taken from the P-side plate, vtc_lo's crossing lands at
+       +8 LSB.
+     - moderate
+     - One polarity for every leaf: INP from the M-side top plate. With the
+       PMOS pairs used here the wider half sits on INM for vtc_lo (2:4), see
+       R18.
+     - vtc_offset untrimmed at tt, ramp
+     - fixed
+   * - R4
+     - A NAND set/reset latch fed by falling edges ends with Q = 1 in both
+       arrival orders.
+     - serious
+     - First-arrival latch: NAND pair on rising inputs, reset by the inputs
+       returning low.
+     - srlatch bench, both orders at 1 ps
+     - see README
+   * - R5
+     - The comparator budget was set at the gate; through a_seg it is 9 to
+       10 mV at the input and a 20-sample run fails 25 mV.
+     - serious
+     - Budget at the converter input; cmp_offset bisects Vd through the front
+       end and reads C[j].
+     - cmp_offset, 20 samples
+     - see README
+   * - R6
+     - A comparator with zero input resolves late and the VTCs fire on a
+       half-switched DAC.
+     - serious
+     - dacctl latches the decision and forces an undecided segment down at a
+       clock generator deadline; C[j] comes from dacctl.
+     - tests/cases/threshold_samples.txt through the ramp bench
+       (thresholds bench)
+     - see README
+   * - R7
+     - At ff_cold with low VTC gain, 1.5 ps of interpolator mismatch is
+       0.18 LSB and the model's DNL fails.
+     - serious
+     - VTC gain at least 3 ps/mV at ff_cold, interpolator and latch mismatch
+       at most 1.0 ps sigma.
+     - vtc_gain, tdi bench, model_dnl (pending)
+     - see README
+   * - R8
+     - Comparator inputs held in triode add 160 to 315 fF to each top plate,
+       and alpha falls to 0.37 to 0.5.
+     - serious
+     - Load table for C_top, alpha at least 0.45.
+     - alpha printed by the ramp bench
+     - see README
+   * - R9
+     - Clock insertion and a three-gate dacctl push the conversion past
+       2.4 ns at ss_hot.
+     - serious
+     - Sampling phase through at most two inverters, CAP through the same
+       insertion, dacctl one gate and a driver.
+     - ramp at ss_hot, ramp300
+     - see README
+   * - R10
+     - About 2,000 PSP instances give 40 to 60 minutes per ramp.
+     - serious
+     - Cost as a design target: searches on a slice, weighted inverters as
+       one device, cost per conversion recorded.
+     - ramp prints seconds per conversion; CI wall time in the README
+     - see README
+   * - R11
+     - The planted fault on vtc_lo's calibration units cannot be built and
+       would not move DNL past 0.7 LSB.
+     - moderate
+     - Plant a tdi weight slip (crossing 6 weighted 3:5); offsets are measured
+       through the converter input.
+     - fault on model_dnl
+     - pending (model)
+   * - R12
+     - On-chip reference decoupling of 5 to 50 pF behind 10 ohm leaves 0.1 to
+       0.2 LSB at FIRE.
+     - moderate
+     - No reference decoupling; the error at FIRE is measured.
+     - ramp (residue settling)
+     - see README
+   * - R13
+     - Clock generator and interpolator exceed their power lines.
+     - moderate
+     - New split of 2.1 mW, 0.4 mW for the logic.
+     - power bench
+     - see README
+   * - R14
+     - The logic captures C and F after the analog resets if the routed clock
+       tree delays CAP by more than the reset gap.
+     - serious
+     - C and F hold until the resets, 0.24 ns (ff_cold) to 0.42 ns (ss_cold)
+       after CAP; the flow must constrain C and F with this window.
+     - flow timing rows
+     - pending (flow)
+   * - R15
+     - Transmission gates at a mid-supply VCMV barely conduct at ss_cold.
+     - serious
+     - VCMV at 0.35 V, references at 0.30, 0.15 and 0.00 V, NMOS switches
+       only, PMOS input pairs in comparators and VTCs.
+     - ramp at ss_cold, residue settling row
+     - see README
+   * - R16
+     - One noisy conversion per trim bit leaves VTC offsets above 4.7 mV in
+       a third of channels.
+     - serious
+     - The sequencer decides each bit by a majority of at least 31
+       conversions, a count that ngspice runs set to 1.
+     - logic bench with budgeted noise
+     - pending (sequencer)
+   * - R17
+     - The power row omits the synthesised logic.
+     - moderate
+     - The power bench adds the logic's estimate from synthesis and OpenSTA.
+     - power bench
+     - fixed
+   * - R18
+     - At ss_cold an NMOS switch passes 15 uS/um at 0.5 V, so the plan's
+       VRT = 0.5 V cannot settle the DAC.
+     - serious
+     - References moved to 0.30, 0.15 and 0.00 V; the DAC's common mode
+       shift is absorbed by PMOS input pairs.
+     - ramp at ss_cold
+     - see README
+   * - R19
+     - The comparators' common-mode kickback flows through bottom-plate
+       switches of different impedance and gave systematic offsets of up to
+       31.5 mV at tt.
+     - serious
+     - Unit switches sized for equal impedance at VRT, VCM and VRB (4.5 mV
+       worst left at tt).
+     - cmp_offset at tt
+     - fixed at tt

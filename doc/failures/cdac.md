@@ -1,0 +1,31 @@
+# cdac_half and dacctl: failures met during design
+
+## Reference switches off at ss_cold
+
+With the plan's references (VRT = 0.5 V, VCM = 0.35 V, VRB = 0.2 V) an NMOS switch with its gate at VDD passes 15 uS per um at 0.5 V at ss_cold (1.08 V, -40 C), and a PMOS passes less than 1 uS per um at 0.35 V. No switch of reasonable size could settle a 40 fF unit there.
+
+Fix: VRT = 0.30 V, VCM = 0.15 V, VRB = 0.00 V and VCMV = 0.35 V, all switches NMOS. The common mode of the plates moves down by alpha x 0.2 V, which the PMOS input pairs of the comparators and VTCs accept.
+
+## Threshold enables too slow
+
+The first dacctl made each threshold enable with a NOR gate (THR and not U). The stacked PMOS of sg13g2_nor2_1 took 250 ps to raise the 3 um VRT switch gates, so the thresholds had not settled when the comparators fired, and the arithmetic check read the wrong coarse code.
+
+Fix: the unit switches take their gates straight from the decision latch (U, UB, D, DB), and three shared switches per side (XT, XM, XB) open the references once THR rises. dacctl shrank from 36 to 14 transistors per segment.
+
+## Join kicked the shared reference nodes
+
+With 40/20/10 um shared switches and 4 um join switches the residue was still 1 mV away from its final value 200 ps after the join, because the join drives every bottom plate's current through the shared switches at once.
+
+Fix: 80 um shared switches and 8 um join switches. The residue is within 0.08 LSB at FIRE at tt.
+
+## Comparator kickback turned into offset
+
+The comparators' preamps lift both plates of a segment by about 100 mV when they start. That common-mode kick flows through the bottom-plate switches, and a plate whose units sit on a weaker path (the two series VCM switches, or a narrow VRB switch) lags the other one. The nominal cmp_offset run at tt read +31.5, +16.5, -5.5, 0.5, 12.5, -9.5 and 7.5 mV for comparators 1 to 7, exactly in the order of the path mismatch of their threshold patterns.
+
+Fix: unit switches sized for equal impedance at tt (3 um to VRT, 3 um to VRB, two 5 um in series to VCM) and shared switches of 80, 40 and 80 um. The same run now reads 0.5, 0.5, 1.5, -0.5, 3.5, -0.5 and 4.5 mV. The balance holds only approximately at the other corners.
+
+## Residue memory at ss_hot
+
+A 16 um top-plate reset switch left about 3 mV of the previous residue on the plates at the end of track at ss_hot, and the final residue was off by up to 1 LSB at the VTC input.
+
+Fix: 32 um. The largest residue error at ss_hot is now about 0.2 LSB.

@@ -1,0 +1,43 @@
+# clkgen: failures met during design
+
+## Delays twice the RC estimate
+
+The first delay line chained RC stages through small inverters. Each inverter saw a slow RC ramp and drove the next RC, so every stage added 130 ps to 170 ps of gate delay, and CMPCLK came at 0.84 ns instead of 0.3 ns.
+
+Fix: every tap is its own RC from CLK or from one inverter of CLK, read by a single gate that drives only logic inputs.
+
+## Track below 2 ns at the slow corners
+
+With gate-dominated reset taps the reset and track edges stretched by 1.7 times at ss, and track fell to 1.75 ns. The reset and track taps now hang on CLK through an RC alone, which stretches by about 20%. Track is 2.01 ns at ss_cold, the tightest corner, and the analog resets come 0.24 ns (ff_cold) to 0.42 ns (ss_cold) after CAP.
+
+## RST and JOIN windows
+
+RST and JOIN must fall 30 ps to 60 ps after SMP. Gate delays spread by 2.3 times from ff_cold to ss, wider than the window. Both now fall through a small rppd on CLK (RST) or CLKB (JOIN) into their gate, and the gap is 40 ps to 52 ps at every corner.
+
+## SMP load
+
+A 150 fF capacitor in place of the bootstraps misplaced SMP by about 25 ps, because the bootstrap pull-downs return their gate charge through SMP. The bench now carries both bootstraps with their switch loads.
+
+## Thresholds applied to joined segments
+
+RST (the threshold enable) fell 8 ps before JOIN at tt and 30 ps before it at ss_hot, so the threshold patterns were applied while the segments still shared charge with the main plate, and each comparator saw part of its neighbours' thresholds.
+
+Fix: RST = NOR(JOINB, CMPCLK). It falls one gate after JOIN opens at every corner, and rises when the reset term ends CMPCLK, about 80 ps ahead of SMP.
+
+## CMPCLK set by the reset tap
+
+CMPCLK was NAND(RCMP, DRES), which rises with whichever input falls first. The reset tap fell first, so a longer comparator tap did not move CMPCLK at all.
+
+Fix: CMPCLK = NOR(RCMP, RSTA), whose rising edge follows RCMP alone.
+
+## FIRE depended on the previous cycle
+
+The FIRE tap's time constant (2.4 ns) was close to the track phase, so its node started each conversion from wherever the previous cycle had left it. The first conversion after start-up fired 0.65 ns early, and the delay would shift with the sampling rate.
+
+Fix: an NMOS clears the tap node during track, and the resistor was shortened to keep FIRE about 250 ps after JOIN.
+
+## Bootstrap left on at ss_hot
+
+The C-DAC first gated SMP with CAL through a sg13g2_nor2_1 in front of the bootstraps. The bootstraps return their gate charge through SMP, and the small NOR let VG fall over 1.5 ns at ss_hot, while the reference switches were already on.
+
+Fix: CAL is gated inside the SMP driver (a third series device in its NAND), so the 16 um driver sinks the gate charge directly.

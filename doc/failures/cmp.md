@@ -1,0 +1,33 @@
+# cmp: failures met during design
+
+## Input pair held at the rail had no gain
+
+We first kept the pseudo-differential input pair with its drains at VDD in reset and a PMOS switch between each drain and the latch, so that the input charge would be the same before and after a decision. When the switch closes, the drain node at VDD shares its charge with the latch node at VSS and the latch starts at once. The input pair then works in triode as a resistor, and a 12-sample run gave 17.5 mV offset sigma, with the switch and latch devices contributing more than the pair itself.
+
+Fix: the preamp has a clocked PMOS tail and drains reset to VSS, so the pair integrates in saturation. Both drains end at VDD, which still returns the differential input charge (below 0.3 fC in every mismatch sample).
+
+## Single StrongARM too slow, double-tail latch too early
+
+A PMOS-input StrongARM with the tail at VDD gave 5 mV sigma and 500 ps for 1 mV at tt. Its latch regenerates around a common mode near Vtn with only about 1.1 V across the stack, and the time constant was 50 ps.
+
+A double-tail latch released by PMOS devices on the preamp outputs was fast (350 ps at tt, 570 ps at ss_hot), but the latch fired before the preamp had built its differential, so latch mismatch dominated (14 to 30 mV sigma).
+
+Fix: the preamp outputs drive the NMOS inputs of a StrongARM second stage. The second stage stays off until the preamp outputs reach Vtn, which sets the preamp gain to about 3, and the latch runs from the full supply.
+
+## Losing output rose with the winner
+
+Sizing the second stage for speed alone (wide NMOS, narrow PMOS latch) let both latch nodes fall to 0.4 V before regeneration, and at ss_hot both OU and OD passed 0.75 V. Sizes are now kept only if the losing output stays below 0.3 VDD, and the output inverters trip below VDD/2. The losing output peaks at 0.18 V (tt) and 0.23 V (ff_cold).
+
+## Deadline at ss_hot not met
+
+The comparator decides 1 mV in 392 ps at tt, but in 676 ps at ss_hot against the 600 ps of the timing table (fagtwostepadc architecture, Timing at 200 MS/s). Three attempts were recorded:
+
+| attempt | tt 1 mV | ss_hot 1 mV | offset sigma | losing output |
+|---|---|---|---|---|
+| double-tail latch released by the preamp | 356 ps | 567 ps | 19 mV (estimate) | below 0.04 V |
+| preamp and StrongARM, sized for speed | 371 ps | 636 ps | 3.5 mV (estimate) | 0.18 V |
+| preamp and StrongARM, final sizing | 392 ps | 676 ps | 3.56 mV (20 samples) | 0.18 V |
+
+The estimates add the mismatch sensitivity of each device pair, found by shifting one gate by 5 mV and bisecting again, and they came within 10% of the 20-sample runs.
+
+The ss_hot shortfall follows from the latch at 1.08 V, where Vtn and Vtp add up to about 0.9 V. clkgen places DL late enough for this comparator at every corner.
