@@ -17,14 +17,14 @@ def deck(setting, timing):
              *converter.supplies(setting.vdd), *timing.clock(setting.vdd),
              ".param " + " ".join(f"p_x{j}=0" for j in range(1, 8)),
              *converter.front_controls(setting), *converter.staircase(values, timing),
-             *converter.front_instance(), converter.OPTIONS, f".tran 100p {stop:.4e}",
+             *converter.front_instance(), converter.COARSE_OPTIONS, f".tran 100p {stop:.4e}",
              ".save " + " ".join(f"v(C{j})" for j in range(1, 8)), ".control"]
     for j in range(1, 8):
         lines += [f"let lo{j} = {-WINDOW}", f"let hi{j} = {WINDOW}"]
     for step in range(STEPS):
         for j in range(1, 8):
             lines += [f"let x{j} = (lo{j} + hi{j})/2", f"alterparam p_x{j} = $&x{j}"]
-        lines += ["reset", f"tran 100p {stop:.4e}"]
+        lines += converter.transient(stop)
         for j in range(1, 8):
             lines += [f"meas tran decision find v(C{j}) at={timing.capture(j - 1):.4e}",
                       f"if decision > {setting.vdd / 2}", f"  let hi{j} = x{j}", "else", f"  let lo{j} = x{j}", "end"]

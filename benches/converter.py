@@ -1,6 +1,8 @@
 import os
 import sys
 import time
+
+import numpy as np
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -19,7 +21,13 @@ VTCS = ("lo", "mid", "hi")
 OWN_LATCH = {"lo": 0, "mid": 8, "hi": 16}
 IMPLANT = {"lo": (0, 1), "mid": (0, 0), "hi": (1, 0)}   # (CALUP, CALDN) for r = -8, 0, +8 LSB
 TRIM_PINS = {"lo": "TRIM_LO", "mid": "TRIM_MID", "hi": "TRIM_HI"}
-OPTIONS = ".option method=gear reltol=2e-3 trtol=20"
+# The fine stage resolves a few ps at its latches. With reltol=2e-3 and trtol=20 the
+# latch-input time differences moved by up to 13 ps between runs of the same circuit
+# with other breakpoints, which flipped trim decisions; 5e-4 and 7 stay within 4 ps
+# of reltol=1e-4 (doc/failures/benches.md). Benches of the coarse decisions alone
+# and of average power keep the looser, three times cheaper setting.
+OPTIONS = ".option method=gear reltol=5e-4 trtol=7"
+COARSE_OPTIONS = ".option method=gear reltol=2e-3 trtol=20"
 FINE_LOAD = {"top": "300f", "fire": "45f"}   # three VTC inputs and FIRE gates with wiring
 
 
@@ -160,7 +168,8 @@ def staircase(values, timing):
 
 
 def logic_loads():
-    return [f"CL{pin} {pin} 0 2f" for pin in [f"C{j}" for j in range(1, 8)] + [f"F{i}" for i in range(17)]]
+    """The encoder's input loads (benches/encoder_cosim.spice) where it is not in the deck."""
+    return ["CLCAP CAP 0 5f"] + [f"CL{pin} {pin} 0 2f" for pin in [f"C{j}" for j in range(1, 8)] + [f"F{i}" for i in range(17)]]
 
 
 def includes(setting):
@@ -175,6 +184,14 @@ def run(setting, name, text, minutes=30):
     start = time.time()
     log = ngspice.run(deck, timeout=minutes * 60)
     return log, time.time() - start
+
+
+def transient(stop):
+    """Control lines for one more transient of a search. ngspice ends a transient that
+    fails to converge early and runs on with the stale measures, so the run is voided
+    unless it reached its stop time."""
+    return ["reset", f"tran 100p {stop:.4e}", "let reached = time[length(time) - 1]",
+            f"if reached < {stop * 0.999:.4e}", "  echo \"error: the transient stopped at $&reached s\"", "end"]
 
 
 # TRIM SEARCH
@@ -209,7 +226,7 @@ def search_control(setting, timing, vtcs=VTCS):
         lines += [f"let d{bit}_{vtc} = 0" for bit in (3, 2, 1, 0)]
     for bit in (3, 2, 1, 0):
         lines += [f"alterparam p_{TRIM_PINS[vtc].lower()}{bit} = 1" for vtc in vtcs]
-        lines += ["reset", f"tran 100p {stop:.4e}"]
+        lines += transient(stop)
         for n, vtc in enumerate(vtcs):
             lines += [f"meas tran latch find v(F{OWN_LATCH[vtc]}) at={timing.capture(n):.4e}",
                       f"echo \"# search {vtc} bit {bit} latch $&latch\"", f"if latch < {setting.vdd / 2}", f"  alterparam p_{TRIM_PINS[vtc].lower()}{bit} = 0", "else",
@@ -259,3 +276,38 @@ def conversion_deck(setting, timing, values, levels, title, waveform="codes.txt"
               "set wr_singlescale", "set wr_vecnames", f"wrdata {waveform} {saved}", "rusage totiter",
               ".endc", ".end"]
     return "\n".join(lines) + "\n", nodes
+
+
+# ENCODER ON RECORDED DECISIONS
+
+def logic_edges(scale, values, level, edge=20e-12):
+    """A clean PWL of one logic signal with its edges at the recorded crossings of
+    level, the threshold of the encoder's input bridges."""
+    high = values > level
+    points = [(0.0, float(high[0]))]
+    for index in np.flatnonzero(high[1:] != high[:-1]):
+        a, b = values[index], values[index + 1]
+        t = scale[index] + (level - a) / (b - a) * (scale[index + 1] - scale[index])
+        t = max(t, points[-1][0] + 2 * edge)
+        points += [(t - edge / 2, points[-1][1]), (t + edge / 2, float(high[index + 1]))]
+    return points
+
+
+def replay_deck(setting, record, stop, nodes):
+    """The encoder through d_cosim on Icarus, fed by the C, F and CAP that the
+    converter's transient recorded. The encoder drives nothing in the converter, so
+    the two runs are kept apart: digital events in a transient of the whole
+    converter made every conversion three times as costly (doc/failures/benches.md)."""
+    subcircuit = cosim.write_subcircuit(setting.folder)
+    lines = ["encoder on recorded decisions", f".include {subcircuit.name}", f"VVDD VDD 0 {setting.vdd}",
+             "VVSS VSS 0 0", f".param vdd={setting.vdd}",
+             f"VRSTN RSTN 0 PWL(0 0 1n 0 1.05n {setting.vdd})"]
+    for node in nodes:
+        points = logic_edges(record.scale, record[f"v({node})"], setting.vdd / 2)
+        pwl = " ".join(f"{t:.6e} {setting.vdd * level:g}" for t, level in points)
+        lines += [f"V{node} {node} 0 PWL({pwl})"]
+    lines += ["XENC RSTN " + " ".join(nodes) + " D0 D1 D2 D3 D4 D5 VDD VSS encoder_cosim"]
+    saved = " ".join(f"v(D{b})" for b in range(6))
+    lines += [f".tran 10p {stop:.4e}", f".save {saved}", ".control", "run", "set wr_singlescale",
+              "set wr_vecnames", f"wrdata encoder.txt {saved}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"

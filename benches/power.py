@@ -22,7 +22,7 @@ def deck(setting, timing):
              *timing.clock(setting.vdd), *converter.controls(setting, levels),
              f"VINPS INPS 0 SIN({converter.VCM_INPUT} {AMPLITUDE / 2} {frequency:.6e})", "RINP INPS INP 50",
              f"VINMS INMS 0 SIN({converter.VCM_INPUT} {-AMPLITUDE / 2} {frequency:.6e})", "RINM INMS INM 50",
-             *converter.core_instance(), *converter.logic_loads(), converter.OPTIONS,
+             *converter.core_instance(), *converter.logic_loads(), converter.COARSE_OPTIONS,
              f".tran 100p {stop:.4e}", ".save " + " ".join(f"i({source})" for source in sources), ".control", "run"]
     for source in sources:
         lines += [f"meas tran current avg i({source}) from={start:.4e} to={stop:.4e}",

@@ -5,7 +5,7 @@ import numpy as np
 
 import converter
 from fagtwostepadc import codes as codebook
-from fagtwostepadc import ngspice, waveforms
+from fagtwostepadc import cosim, ngspice, waveforms
 from fagtwostepadc.linearity import ramp_figures
 
 SAMPLES = 128
@@ -27,6 +27,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--rate", type=float, default=200e6)
     parser.add_argument("--inputs", help="file of differential inputs in volts, one a line, instead of the ramp")
+    parser.add_argument("--replay", action="store_true",
+                        help="run the encoder in d_cosim on the recorded C, F and CAP, in a second run")
     parser.add_argument("--trim", nargs=3, type=int, metavar=("LO", "MID", "HI"),
                         help="trim codes to use instead of running the search")
     args = parser.parse_args()
@@ -50,17 +52,25 @@ def main():
     # One conversion more than there are samples, because the encoder answers a cycle late.
     levels = converter.Controls(trims=trims).levels()
     deck, nodes = converter.conversion_deck(setting, timing, values + [0.0], levels,
-                                            f"ramp at {setting.corner}, {args.rate / 1e6:g} MS/s")
+                                            f"ramp at {setting.corner}, {args.rate / 1e6:g} MS/s",
+                                            encoder=not args.replay)
     deck = deck.replace(".save ", ".save v(xdut.fire) v(xdut.topp) v(xdut.topm) ", 1)
     deck = deck.replace("wrdata codes.txt ", "wrdata codes.txt v(xdut.fire) v(xdut.topp) v(xdut.topm) ", 1)
-    log, seconds = converter.run(setting, "ramp", deck, minutes=55)
+    log, seconds = converter.run(setting, "ramp", deck, minutes=170)
     stop = timing.capture(len(values)) + 0.2e-9
     record = waveforms.read_wrdata(setting.folder / "codes.txt", stop_time=stop)
+    if args.replay:
+        # ENCODER ON THE RECORDED DECISIONS
+        end = float(record.scale[-1])
+        log, replay_seconds = converter.run(setting, "encoder", converter.replay_deck(setting, record, end, nodes))
+        digital = waveforms.read_wrdata(setting.folder / "encoder.txt", stop_time=end)
+    else:
+        digital, replay_seconds = record, 0.0
 
     # CODES
     vdd = setting.vdd
     read_at = [timing.capture(n + 1) + 1.0e-9 for n in range(len(values))]
-    output = codebook.sample_codes(record, [f"v(D{b})" for b in range(6)], read_at, vdd)
+    output = codebook.sample_codes(digital, [f"v(D{b})" for b in range(6)], read_at, vdd)
     capture_at = [timing.capture(n) + 0.1e-9 for n in range(len(values))]
     coarse = codebook.sample_bits(record.scale, {f"C{j}": record[f"v(C{j})"] for j in range(1, 8)}, capture_at, vdd)
     fine = codebook.sample_bits(record.scale, {f"F{i}": record[f"v(F{i})"] for i in range(17)}, capture_at, vdd)
@@ -107,6 +117,7 @@ def main():
     print(f"fire_after_sampling_ns = {np.max(fire - np.array([timing.sampling(n) for n in range(len(values))])) * 1e9:.4f}")
     print(f"search_seconds = {search_seconds:.1f}")
     print(f"seconds_per_conversion = {seconds / (len(values) + 1):.2f}")
+    print(f"encoder_seconds = {replay_seconds:.1f}")
     if figures.missing:
         print(f"# missing codes: {figures.missing}")
 
@@ -114,6 +125,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, waveforms.WaveformError, codebook.UndecidedBitError, ValueError) as error:
+    except (ngspice.SimulationError, waveforms.WaveformError, codebook.UndecidedBitError, cosim.CosimError,
+            ValueError) as error:
         print(f"ramp: {error}", file=sys.stderr)
         sys.exit(1)

@@ -20,7 +20,7 @@ def measure_round(setting, timing, spread):
     about its current estimate x_<vtc>; each VTC's crossing estimate becomes the
     zero of its latch-input time difference t_B - t_A, interpolated linearly."""
     stop = timing.capture(5) + 0.1e-9
-    lines = ["reset", f"tran 100p {stop:.4e}"]
+    lines = converter.transient(stop)
     for slot, vtc in enumerate(converter.VTCS):
         a, b = latch_inputs(vtc)
         for side in (0, 1):
@@ -70,6 +70,8 @@ def deck(setting, timing):
     lines += crossings(setting, timing, "untrimmed")
 
     # SEARCH
+    # The calibration holds the converter input at common mode.
+    lines += [f"alterparam p_v{n} = 0" for n in range(6)]
     lines += converter.search_control(setting, timing)
 
     # TRIMMED
@@ -81,7 +83,7 @@ def deck(setting, timing):
 def main():
     setting = converter.Setting.from_environment()
     timing = converter.Timing()
-    log, seconds = converter.run(setting, "vtc_offset", deck(setting, timing))
+    log, seconds = converter.run(setting, "vtc_offset", deck(setting, timing), minutes=55)
     figures = [line for line in log.split("\n") if line.startswith(("untrimmed_mv", "trimmed_mv", "# "))
                or line.startswith(tuple(f"trim_{vtc} =" for vtc in converter.VTCS))]
     if sum(line.startswith("untrimmed_mv") for line in figures) != 3 or \

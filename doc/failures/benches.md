@@ -5,3 +5,13 @@
 The operating point starts the converter in hold with floating top plates, which ngspice settled near 1.1 V. The first conversion read wrong coarse codes at ss_cold and an early FIRE at tt.
 
 Fix: every transient starts with one warm-up conversion that is not read (converter.Timing).
+
+## Trim search decided on numerical error
+
+The trim search gave 8, 8, 8 in one deck and 10, 5, 7 or 9, 5, 7 in another for the same circuit at tt, and the trimmed offsets of the second reached -19 mV. The two decks differed only in the breakpoints of their input sources. With `reltol=2e-3 trtol=20` the latch-input time differences of one conversion moved by up to 13 ps with the time grid, against 3 to 10 ps of signal in a search step, so decisions near the end of the search were numerical noise. One transient of the search also stopped early on a convergence failure, and the control loop ran on with stale measures.
+
+Fix: the fine-stage benches use `reltol=5e-4 trtol=7`, which stays within 4 ps of a `reltol=1e-4` run on the 17 crossings (about 0.2 LSB). The front-end offset bench and the power bench keep the looser setting, which does not move a coarse decision. Every transient of a search now checks that it reached its stop time, and the run fails if not.
+
+## Encoder co-simulation tripled the cost of a conversion
+
+With the encoder in d_cosim inside the converter's transient, 24 input bridges switch twice per conversion, and each event makes ngspice cut its time step back. A conversion took 37 s against 11 s without the encoder, at the same tolerances. The encoder drives nothing back into the converter, so the ramp benches now run the converter alone with the encoder's input loads, and then run the encoder in d_cosim on Icarus on the recorded C, F and CAP (`ramp.py --replay`). The threshold case still runs the encoder inside the converter's transient.
