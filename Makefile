@@ -2,6 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/fagtwostepadc.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_cold
+JOBS ?= $(shell nproc)
 
 .PHONY: ramp test pytest rtl cosim signoff corners ramp300 mismatch blocks power logic-power clean
 
@@ -13,7 +14,7 @@ ramp: cosim
 test: cosim
 	$(PYTHON) -m pytest -q
 	$(MAKE) -s -C rtl sim
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config -j $(JOBS) || exit 1; done
 
 pytest:
 	$(PYTHON) -m pytest -q
@@ -25,7 +26,7 @@ cosim:
 	$(MAKE) -s -C rtl cosim
 
 signoff: cosim
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
 
 # LONGER SWEEPS
 corners: cosim

@@ -30,6 +30,12 @@ OPTIONS = ".option method=gear reltol=5e-4 trtol=7"
 COARSE_OPTIONS = ".option method=gear reltol=2e-3 trtol=20"
 FINE_LOAD = {"top": "300f", "fire": "45f"}   # three VTC inputs and FIRE gates with wiring
 
+# Supplies, references, bias and control pins rise from 0 V at the start of every
+# transient. The operating point of the whole converter with its supplies up failed at
+# ss_cold in gmin and source stepping; with every source at 0 V it is trivial, and the
+# warm-up conversion clears the power-up states.
+POWER_UP = 0.2e-9
+
 
 @dataclass
 class Setting:
@@ -128,11 +134,16 @@ def front_controls(setting):
     return controls(setting, {"CAL": 0, "CALUP": 0, "CALDN": 0})
 
 
+def power_up(value):
+    """A source that rises from 0 over the first POWER_UP seconds."""
+    return f"PWL(0 0 {POWER_UP:.1e} {value})"
+
+
 def supplies(vdd):
-    lines = [f"VVDD VDD 0 {vdd}", "VVSS VSS 0 0"]
+    lines = [f"VVDD VDD 0 {power_up(vdd)}", "VVSS VSS 0 0"]
     for name, value in REFERENCES.items():
-        lines += [f"V{name}S {name}S 0 {value}", f"R{name} {name}S {name} 10"]
-    return lines + [f"IIBIAS IBIAS 0 {IBIAS}"]
+        lines += [f"V{name}S {name}S 0 {power_up(value)}", f"R{name} {name}S {name} 10"]
+    return lines + [f"IIBIAS IBIAS 0 {power_up(IBIAS)}"]
 
 
 def controls(setting, levels, parametric=False):
@@ -143,7 +154,7 @@ def controls(setting, levels, parametric=False):
         lines.append(".param " + " ".join(f"p_{pin.lower()}={level}" for pin, level in levels.items()))
     for pin, level in levels.items():
         value = f"{{{setting.vdd}*p_{pin.lower()}}}" if parametric else f"{setting.vdd * level}"
-        lines += [f"V{pin}S {pin}S 0 {value}", f"R{pin} {pin}S {pin} 1k"]
+        lines += [f"V{pin}S {pin}S 0 {power_up(value)}", f"R{pin} {pin}S {pin} 1k"]
     return lines
 
 
@@ -203,7 +214,7 @@ def implant(setting, timing, vtcs=VTCS):
     switches are held open."""
     lines = []
     for index, pin in enumerate(("CALUP", "CALDN")):
-        points = [(0.0, IMPLANT[vtcs[0]][index])]
+        points = [(0.0, 0), (POWER_UP, IMPLANT[vtcs[0]][index])]
         for n, vtc in enumerate(vtcs[1:], start=1):
             change = timing.capture(n - 1) + 0.5e-9
             points += [(change, points[-1][1]), (change + 50e-12, IMPLANT[vtc][index])]
@@ -214,10 +225,10 @@ def implant(setting, timing, vtcs=VTCS):
 
 def search_control(setting, timing, vtcs=VTCS):
     """Control lines of the calibration search. Each successive approximation step is
-    one transient of one conversion per VTC, read from that VTC's own latch. A larger
-    code moves the crossing toward larger r, so a latch that reads 1 (residue above
-    the crossing) keeps the trial bit."""
-    stop = timing.capture(len(vtcs) - 1) + 0.1e-9
+    one transient of one conversion per VTC, read from that VTC's own latch at the
+    rising CAP, where the logic captures it. A larger code moves the crossing toward
+    larger r, so a latch that reads 1 (residue above the crossing) keeps the trial bit."""
+    stop = timing.capture(len(vtcs) - 1) + 0.5e-9
     # State vectors live in the const plot, which every later transient can see.
     lines = ["setplot const", "alterparam p_cal = 1", "alterparam p_search = 1"]
     for vtc in vtcs:
@@ -228,7 +239,8 @@ def search_control(setting, timing, vtcs=VTCS):
         lines += [f"alterparam p_{TRIM_PINS[vtc].lower()}{bit} = 1" for vtc in vtcs]
         lines += transient(stop)
         for n, vtc in enumerate(vtcs):
-            lines += [f"meas tran latch find v(F{OWN_LATCH[vtc]}) at={timing.capture(n):.4e}",
+            lines += [f"meas tran tcap when v(CAP)={setting.vdd / 2} rise=1 from={timing.sampling(n):.4e}",
+                      f"meas tran latch find v(F{OWN_LATCH[vtc]}) at=$&tcap",
                       f"echo \"# search {vtc} bit {bit} latch $&latch\"", f"if latch < {setting.vdd / 2}", f"  alterparam p_{TRIM_PINS[vtc].lower()}{bit} = 0", "else",
                       f"  let d{bit}_{vtc} = 1", "end"]
     for vtc in vtcs:
@@ -237,13 +249,13 @@ def search_control(setting, timing, vtcs=VTCS):
 
 
 def search_deck(setting, timing, vtcs=VTCS):
-    stop = timing.capture(len(vtcs) - 1) + 0.1e-9
+    stop = timing.capture(len(vtcs) - 1) + 0.5e-9
     levels = Controls().levels()
     del levels["CALUP"], levels["CALDN"]
     lines = [f"trim search at {setting.corner}", *includes(setting), *supplies(setting.vdd),
              *timing.clock(setting.vdd), *controls(setting, levels, parametric=True),
              *implant(setting, timing, vtcs), *staircase([0.0], timing), *core_instance(), *logic_loads(),
-             OPTIONS, f".tran 100p {stop:.4e}", ".save " + " ".join(f"v(F{OWN_LATCH[v]})" for v in vtcs),
+             OPTIONS, f".tran 100p {stop:.4e}", ".save v(CAP) " + " ".join(f"v(F{OWN_LATCH[v]})" for v in vtcs),
              ".control", *search_control(setting, timing, vtcs), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -56,7 +56,7 @@ def deck(setting, timing):
     stop = timing.capture(5) + 0.1e-9
     levels = converter.Controls().levels()
     del levels["CALUP"], levels["CALDN"]
-    saved = []
+    saved = ["v(CAP)"]
     for vtc in converter.VTCS:
         saved += [f"v({node})" for node in latch_inputs(vtc)] + [f"v(F{converter.OWN_LATCH[vtc]})"]
     lines = [f"VTC offsets at {setting.corner}", *converter.includes(setting), *converter.supplies(setting.vdd),

@@ -1,0 +1,84 @@
+# fagtwostepadc
+
+fagtwostepadc is a 6-bit, 200 MS/s two-step flash ADC channel for the I or Q baseband of a wideband receiver, on IHP SG13G2 with sg13_lv devices at 1.08 to 1.32 V and -40 to 85 C. A bottom-plate sampled C-DAC serves both steps. Seven StrongARM comparators set a 3-bit coarse code, the C-DAC subtracts it, and three reference-embedded, gain-boosted voltage-to-time converters (VTCs) with eight-fold time interpolation resolve the residue into 17 first-arrival latch decisions. A small SystemVerilog encoder turns the 7 + 17 thermometer bits into the output code one CAP cycle later.
+
+The whole converter exists as first-cut transistor schematics with estimated wire loads. Nothing is drawn yet, and the real-number model, the calibration sequencer and the logic flow are not built. What is open is listed in `signoff/pending`, which CI prints.
+
+```
+ INP ─┬─ bootstrap x2 ── sampling switches ─┐   ┌───────────────────────────┐
+ INM ─┘                                     ├───┤ cdac_half x2              ├── segment tops ──> cmp x7
+ VRT VCM VRB ─── bottom-plate switches ─────┘   │ 7 segments, 2 fixed, 4 cal│                      │
+                                                └──── joined top plates ────┘ <── dacctl x7 <──────┘──> C[1:7]
+                                                              │ residue at VCMV
+                                              vtc_lo 2:4   vtc_mid 3:3   vtc_hi 4:2   (vtc_trim each)
+                                                              │ six edges
+                                                    tdi (8x) ──> srlatch x17 ──> F[0:16]
+ CLK ──> clkgen (TPR, SMP, JOIN, RST, CMPCLK, DL, FIRE, CAP) .......... C, F ──> encoder on CAP ──> D[5:0]
+```
+
+## Getting started
+
+The tools come with the machine: ngspice 45, Icarus Verilog, Yosys, OpenSTA, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The Python side needs NumPy and pytest (Matplotlib only for the datasheet plots).
+
+```
+make          # the whole converter on a 128-sample ramp at tt (about 1 to 1.5 hours)
+make test     # pytest, the encoder's Icarus bench, and signoff run on every configuration
+```
+
+`make test` is what `.ci/run` calls after installing the Python packages. A whole `signoff run` takes about two hours on eight cores. The longer sweeps are Make targets: `corners`, `ramp300`, `mismatch`, `blocks` and `power`.
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Today the run ends in `SIGNOFF OPEN`, which means every failing row stands in `signoff/pending` with its reason.
+
+## Results
+
+All figures below are from schematics (transistors with estimated wire loads), made by `signoff run signoff/fagtwostepadc.toml` on 2026-12-20 unless the row names another run. Limits marked *own* are rows of the project's configuration, not of the specification.
+
+RESULTS_TABLE
+
+Offsets are referred to the differential input. A VTC offset at the converter input is about 2.4 times its value at the VTC input, because the C-DAC passes the residue with alpha = 0.42.
+
+## Interface
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| INP, INM | input | 600 mV peak-to-peak differential at 0.35 V common mode |
+| CLK | input | 200 MHz; the falling edge samples |
+| VRT, VCM, VRB | input | references, 0.30, 0.15 and 0.00 V |
+| VCMV | input | top-plate and VTC common mode, 0.35 V |
+| IBIAS | input | 21 uA drawn out of the pin, 7 uA for each VTC |
+| CAL, CALUP, CALDN | input | calibration mode and reference implant (+8 or -8 LSB) |
+| SEARCH | input | half a trim step toward smaller residue while a trim search runs |
+| TRIM_LO[3:0], TRIM_MID[3:0], TRIM_HI[3:0] | input | VTC trims, code 8 neutral |
+| C[1:7] | output | coarse thermometer, valid at the rising CAP |
+| F[0:16] | output | fine thermometer, valid at the rising CAP |
+| CAP | output | capture clock for the logic, 2.5 ns after sampling |
+
+C and F hold from the last fine decision until the analog resets, 0.2 to 0.4 ns after CAP. The logic must capture them inside that window.
+
+## Design notes
+
+The plan's references (0.5, 0.35 and 0.2 V) and a VTC common mode of 0.6 to 0.7 V were replaced, because NMOS switches at mid supply do not conduct at ss_cold and transmission gates would have cost the top-plate capacitance that sets alpha. The references now sit at 0.30, 0.15 and 0.00 V, the top plates reset to VCMV = 0.35 V, every switch is NMOS, and the comparators and VTCs have PMOS input pairs. With PMOS pairs the wider half of vtc_lo sits on INM (2:4 INP:INM), and vtc_hi is 4:2.
+
+In calibration, only segment 4 is held at the neutral pattern. The other segments keep the thresholds they were given, because their comparators see inputs far from threshold and decide early.
+
+The unit bottom-plate switches are sized for equal impedance at VRT, VCM and VRB. Unequal impedances turned the comparators' common-mode kickback into differential errors of up to 31.5 mV (doc/failures/cmp.md).
+
+Each design failure met so far has a short note in `doc/failures/`. The design review table is `doc/design_review.rst`.
+
+## Simulation cost
+
+SIMULATION_COST
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuit/ | one SPICE subcircuit a block, and adc_core.spice, which wires them |
+| rtl/ | the encoder, its d_cosim wrapper and its Icarus bench |
+| benches/ | ngspice decks and the Python command benches |
+| fagtwostepadc/ | measurement code: waveform files, codes, DNL and INL, SNDR, offsets, worst-of |
+| tests/ | pytest cases, with test inputs in tests/cases/ |
+| scripts/ | logic power estimate, encoder checks, datasheet plots |
+| signoff/ | the locked limits, the project's configuration and the pending list |
+| doc/ | datasheet, design review, failure notes |
