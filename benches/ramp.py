@@ -23,6 +23,16 @@ def crossings(scale, values, level, rising=True):
     return scale[edges] + fraction * (scale[edges + 1] - scale[edges])
 
 
+def read_bits(record, names, times, vdd):
+    """C or F at the given times, split at vdd / 2, and how many sat within a quarter
+    of vdd of it. The codes come from the encoder, so a bit still moving at capture
+    is counted here rather than voiding the run."""
+    columns = {name: record[f"v({name})"] for name in names}
+    levels = codebook.sample_bits(record.scale, columns, times, vdd, margin=0.0)
+    volts = np.array([np.interp(times, record.scale, values) for values in columns.values()])
+    return levels, int(np.sum(np.abs(volts - vdd / 2) < 0.25 * vdd))
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--rate", type=float, default=200e6)
@@ -72,15 +82,16 @@ def main():
     read_at = [timing.capture(n + 1) + 1.0e-9 for n in range(len(values))]
     output = codebook.sample_codes(digital, [f"v(D{b})" for b in range(6)], read_at, vdd)
     capture_at = [timing.capture(n) + 0.1e-9 for n in range(len(values))]
-    coarse = codebook.sample_bits(record.scale, {f"C{j}": record[f"v(C{j})"] for j in range(1, 8)}, capture_at, vdd)
-    fine = codebook.sample_bits(record.scale, {f"F{i}": record[f"v(F{i})"] for i in range(17)}, capture_at, vdd)
+    coarse, undecided_coarse = read_bits(record, [f"C{j}" for j in range(1, 8)], capture_at, vdd)
+    fine, undecided_fine = read_bits(record, [f"F{i}" for i in range(17)], capture_at, vdd)
     k, m = coarse.sum(axis=1), fine.sum(axis=1)
     expected = np.clip(8 * k + m - 5, 0, 63)
     figures = ramp_figures(output, np.array(values))
 
     # RESIDUE GAIN AT FIRE
     fire = crossings(record.scale, record["v(xdut.fire)"], vdd / 2)
-    fire = np.array([fire[(fire > timing.sampling(n)) & (fire < timing.capture(n))][0] for n in range(len(values))])
+    fire = np.array([fire[(fire > timing.sampling(n)) & (fire < timing.sampling(n) + timing.period)][0]
+                     for n in range(len(values))])
     difference = record["v(xdut.topm)"] - record["v(xdut.topp)"]
     residue = np.interp(fire, record.scale, difference)
     ideal_residue = np.array(values) - (8 * k - 28) * codebook.LSB
@@ -111,6 +122,7 @@ def main():
     print(f"missing_codes = {figures.missing_codes}")
     print(f"max_error_lsb = {figures.max_error_lsb}")
     print(f"encoder_mismatches = {int(np.sum(output != expected))}")
+    print(f"undecided_bits = {undecided_coarse + undecided_fine}")
     print(f"alpha = {alpha:.4f}")
     print(f"residue_settling_lsb = {settling:.3f}")
     print(f"capture_margin_ns = {min(margins) * 1e9:.3f}")
