@@ -189,11 +189,24 @@ def includes(setting):
 
 
 def run(setting, name, text, minutes=30):
-    """Write and run one deck in the bench folder; returns its log and run seconds."""
+    """Write and run one deck in the bench folder; returns its log and run seconds.
+
+    A deck at COARSE_OPTIONS that stops on a convergence failure is run once more at
+    OPTIONS. At the loose setting five of twenty mismatch samples of the front end
+    stopped with a time step too small at the VRT node, and the same samples run
+    through at the tighter one."""
     deck = setting.folder / f"{name}.sp"
     deck.write_text(text)
     start = time.time()
-    log = ngspice.run(deck, timeout=minutes * 60)
+    try:
+        log = ngspice.run(deck, timeout=minutes * 60)
+    except ngspice.SimulationError as error:
+        logged = setting.folder / f"{name}.log"
+        if COARSE_OPTIONS not in text or not logged.exists() or not ngspice.convergence_failure(logged.read_text()):
+            raise
+        print(f"# {name}: {error}; run again with {OPTIONS}")
+        deck.write_text(text.replace(COARSE_OPTIONS, OPTIONS))
+        log = ngspice.run(deck, timeout=minutes * 60)
     return log, time.time() - start
 
 

@@ -9,6 +9,7 @@ from fagtwostepadc import cosim, ngspice, waveforms
 from fagtwostepadc.linearity import ramp_figures
 
 SAMPLES = 128
+VTC_OUTPUTS = [f"v(xdut.xfine.{name})" for name in ("lop", "lom", "mip", "mim", "hip", "him")]
 
 
 def ramp_values(samples):
@@ -64,8 +65,9 @@ def main():
     deck, nodes = converter.conversion_deck(setting, timing, values + [0.0], levels,
                                             f"ramp at {setting.corner}, {args.rate / 1e6:g} MS/s",
                                             encoder=not args.replay)
-    deck = deck.replace(".save ", ".save v(xdut.fire) v(xdut.topp) v(xdut.topm) ", 1)
-    deck = deck.replace("wrdata codes.txt ", "wrdata codes.txt v(xdut.fire) v(xdut.topp) v(xdut.topm) ", 1)
+    extra = " ".join(["v(xdut.fire) v(xdut.topp) v(xdut.topm)"] + VTC_OUTPUTS) + " "
+    deck = deck.replace(".save ", ".save " + extra, 1)
+    deck = deck.replace("wrdata codes.txt ", "wrdata codes.txt " + extra, 1)
     log, seconds = converter.run(setting, "ramp", deck, minutes=170)
     stop = timing.capture(len(values)) + 0.2e-9
     record = waveforms.read_wrdata(setting.folder / "codes.txt", stop_time=stop)
@@ -103,17 +105,26 @@ def main():
     earlier = np.interp(fire - 0.1e-9, record.scale, difference)
     settling = np.max(np.abs(residue - earlier)) / (alpha * codebook.LSB)
 
-    # Last fine decision (a rising F) against the capture edge, which must come later.
+    # Last fine decision against the capture edge, which must come later. A decision
+    # is a rising F or the first edge of a VTC output after FIRE, because a latch that
+    # keeps F low shows no edge of its own. A VTC output with no edge within the
+    # period leaves its latches idle at CAP, and the margin is then below minus a period.
+    cap_edges = crossings(record.scale, record["v(CAP)"], vdd / 2)
     margins = []
     for n in range(len(values)):
-        cap = crossings(record.scale, record["v(CAP)"], vdd / 2)
-        cap = cap[(cap > timing.sampling(n)) & (cap < timing.sampling(n) + timing.period)][0]
-        last = timing.sampling(n)
-        for i in range(17):
-            edges = crossings(record.scale, record[f"v(F{i})"], vdd / 2)
-            edges = edges[(edges > timing.sampling(n)) & (edges < cap + 0.25e-9)]
+        end = timing.sampling(n) + timing.period
+        cap = cap_edges[(cap_edges > timing.sampling(n)) & (cap_edges < end)][0]
+        last = fire[n]
+        for node in [f"v(F{i})" for i in range(17)]:
+            edges = crossings(record.scale, record[node], vdd / 2)
+            edges = edges[(edges > fire[n]) & (edges < cap + 0.25e-9)]
             if len(edges):
                 last = max(last, edges.max())
+        for node in VTC_OUTPUTS:
+            edges = np.sort(np.concatenate([crossings(record.scale, record[node], vdd / 2, rising)
+                                            for rising in (True, False)]))
+            edges = edges[(edges > fire[n]) & (edges < end)]
+            last = max(last, edges[0]) if len(edges) else end + timing.period
         margins.append(cap - last)
 
     for n, (vd, code) in enumerate(zip(values, output)):

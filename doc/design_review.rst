@@ -27,7 +27,7 @@ signoff/pending.
      - Dummy inverters give every VTC output the load of 64 units; the
        interpolator bench is driven by the real VTCs.
      - tdi bench (17 crossings), ramp
-     - see README
+     - met at tt and ff_cold; open at ss_cold and ss_hot (tdi bench)
    * - R2
      - A 4-bit trim of about 4 mV steps cannot reach the offset range, and a
        search that keeps the last code below the reference leaves a whole step.
@@ -35,7 +35,7 @@ signoff/pending.
      - Trim figures referred to the converter input, about 6 mV steps over
        -8 to +7 steps, SEARCH adds half a step while the search runs.
      - vtc_offset (untrimmed, trimmed, codes), vtc_gain (trim step)
-     - see README
+     - open: 2 of 51 trimmed offsets above 4.7 mV at tt
    * - R3
      - With INP taken from the P-side plate, vtc_lo's crossing lands at
        +8 LSB.
@@ -52,7 +52,7 @@ signoff/pending.
      - First-arrival latch: NAND pair on rising inputs, reset by the inputs
        returning low.
      - srlatch bench, both orders at 1 ps
-     - see README
+     - first arrival met at every corner; resolution open at ss_cold and ss_hot
    * - R5
      - The comparator budget was set at the gate; through a_seg it is 9 to
        10 mV at the input and a 20-sample run fails 25 mV.
@@ -60,7 +60,7 @@ signoff/pending.
      - Budget at the converter input; cmp_offset bisects Vd through the front
        end and reads C[j].
      - cmp_offset, 20 samples
-     - see README
+     - open: 21.5 mV worst in 15 samples, 5 samples stopped on convergence
    * - R6
      - A comparator with zero input resolves late and the VTCs fire on a
        half-switched DAC.
@@ -69,7 +69,7 @@ signoff/pending.
        clock generator deadline; C[j] comes from dacctl.
      - tests/cases/threshold_samples.txt through the ramp bench
        (thresholds bench)
-     - see README
+     - THRESHOLD_REVIEW
    * - R7
      - At ff_cold with low VTC gain, 1.5 ps of interpolator mismatch is
        0.18 LSB and the model's DNL fails.
@@ -77,14 +77,14 @@ signoff/pending.
      - VTC gain at least 3 ps/mV at ff_cold, interpolator and latch mismatch
        at most 1.0 ps sigma.
      - vtc_gain, tdi bench, model_dnl (pending)
-     - see README
+     - open: interpolator mismatch about 0.19 LSB sigma; model pending
    * - R8
      - Comparator inputs held in triode add 160 to 315 fF to each top plate,
        and alpha falls to 0.37 to 0.5.
      - serious
      - Load table for C_top, alpha at least 0.45.
      - alpha printed by the ramp bench
-     - see README
+     - open: alpha 0.43 at tt, 0.40 at ff_cold
    * - R9
      - Clock insertion and a three-gate dacctl push the conversion past
        2.4 ns at ss_hot.
@@ -92,14 +92,14 @@ signoff/pending.
      - Sampling phase through at most two inverters, CAP through the same
        insertion, dacctl one gate and a driver.
      - ramp at ss_hot, ramp300
-     - see README
+     - open: the fine stage is undecided at CAP at ss_cold and ss_hot
    * - R10
      - About 2,000 PSP instances give 40 to 60 minutes per ramp.
      - serious
      - Cost as a design target: searches on a slice, weighted inverters as
        one device, cost per conversion recorded.
      - ramp prints seconds per conversion; CI wall time in the README
-     - see README
+     - open: about 6 times the ramp target, see README
    * - R11
      - The planted fault on vtc_lo's calibration units cannot be built and
        would not move DNL past 0.7 LSB.
@@ -114,13 +114,13 @@ signoff/pending.
      - moderate
      - No reference decoupling; the error at FIRE is measured.
      - ramp (residue settling)
-     - see README
+     - open: 6.6 LSB at tt from a late comparator 1 decision
    * - R13
      - Clock generator and interpolator exceed their power lines.
      - moderate
      - New split of 2.1 mW, 0.4 mW for the logic.
      - power bench
-     - see README
+     - open: 2.95 mW at tt
    * - R14
      - The logic captures C and F after the analog resets if the routed clock
        tree delays CAP by more than the reset gap.
@@ -135,7 +135,7 @@ signoff/pending.
      - VCMV at 0.35 V, references at 0.30, 0.15 and 0.00 V, NMOS switches
        only, PMOS input pairs in comparators and VTCs.
      - ramp at ss_cold, residue settling row
-     - see README
+     - open: the C-DAC settles at ss_cold, the conversion misses CAP (R9)
    * - R16
      - One noisy conversion per trim bit leaves VTC offsets above 4.7 mV in
        a third of channels.
@@ -157,13 +157,31 @@ signoff/pending.
      - References moved to 0.30, 0.15 and 0.00 V; the DAC's common mode
        shift is absorbed by PMOS input pairs.
      - ramp at ss_cold
-     - see README
+     - fixed; ss_cold limited by timing (R9)
    * - R19
      - The comparators' common-mode kickback flows through bottom-plate
        switches of different impedance and gave systematic offsets of up to
        31.5 mV at tt.
      - serious
-     - Unit switches sized for equal impedance at VRT, VCM and VRB (4.5 mV
-       worst left at tt).
+     - Unit switches sized for equal impedance at VRT, VCM and VRB.
      - cmp_offset at tt
-     - fixed at tt
+     - open: comparators 1 and 7 still sit at -13.5 and +18.5 mV at tt
+       without mismatch
+   * - R20
+     - The trim search decided its last bits on simulator error. With loose
+       tolerances the latch-input time differences moved by up to 13 ps with
+       the time grid, and the same circuit gave trim codes 8, 8, 8 or
+       10, 5, 7.
+     - serious
+     - Fine-stage benches at reltol=5e-4 and trtol=7 (within 4 ps of
+       reltol=1e-4); every search transient must reach its stop time.
+     - vtc_offset, ramp search
+     - fixed
+   * - R21
+     - The operating point of the whole converter failed at ss_cold in gmin
+       and source stepping, so the search never ran there.
+     - moderate
+     - Every bench raises its supplies, references, bias and control pins
+       from 0 V over the first 0.2 ns.
+     - ramp at ss_cold
+     - fixed

@@ -22,6 +22,11 @@ class SimulationError(RuntimeError):
     """An ngspice run that failed or cannot be trusted."""
 
 
+def convergence_failure(message):
+    """True for a run that stopped because a transient did not converge."""
+    return bool(re.search(r"timestep too small|the transient stopped at", message, re.IGNORECASE))
+
+
 def run(deck, timeout=600.0):
     """Run a deck in batch mode in its own folder and return the log.
 

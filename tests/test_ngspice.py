@@ -1,7 +1,7 @@
 import pytest
 
 from fagtwostepadc.cosim import fill_root
-from fagtwostepadc.ngspice import SimulationError, read_figures, require
+from fagtwostepadc.ngspice import SimulationError, convergence_failure, read_figures, require
 
 LOG = """
 Measurements for Transient Analysis
@@ -30,3 +30,11 @@ def test_missing_figure_fails():
 def test_root_token_is_filled():
     text = 'sim_args=["$ROOT/build/cosim/encoder.vvp"] ${ROOT}/x $ROOTS'
     assert fill_root(text, "/clone") == 'sim_args=["/clone/build/cosim/encoder.vvp"] /clone/x $ROOTS'
+
+
+def test_convergence_failure_is_told_from_other_errors():
+    stopped = "doAnalyses: TRAN:  Timestep too small; time = 3.6e-08, timestep = 1.25e-22: trouble with node \"vrt\""
+    assert convergence_failure(stopped)
+    assert convergence_failure("error: the transient stopped at 3.62633E-08 s")
+    assert not convergence_failure("Error: unknown subckt: x1 a b nokit_inv")
+    assert not convergence_failure("")

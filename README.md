@@ -33,7 +33,33 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Today the r
 
 All figures below are from schematics (transistors with estimated wire loads), made by `signoff run signoff/fagtwostepadc.toml` on 2026-12-20 unless the row names another run. Limits marked *own* are rows of the project's configuration, not of the specification.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| function_typical: missing codes, 128-sample ramp | 0 | 0 | | | | met |
+| ramp_every_corner: worst code error | 1 LSB | 1 | 10 (a) | 15 | 1 | open |
+| vtc_gain: least of the three VTCs | >= 1.0 ps/mV | 4.54 | 10.85 | 6.06 | 3.75 | met |
+| comparator_offset: worst of 7 x 20 samples | ±25 mV | 21.5 (b) | | | | open |
+| vtc_offset_trimmed: worst of 3 x 17 samples | ±4.7 mV | 5.03 (c) | | | | open |
+| power, with the logic estimate | <= 2.5 mW | 2.95 | | | | open |
+| model_dnl, model_agreement, logic and flow rows | | | | | | not built |
+| *own* threshold_samples: worst code error | 1 LSB | THRESHOLD_FIGURE | | | | THRESHOLD_STATUS |
+| *own* residue_settling: movement in the 100 ps before FIRE | 0.1 LSB | 6.6 | 16.4 (a) | 26.9 | 0.54 | open |
+| *own* capture_margin: last fine decision to CAP | >= 0 ns | 0.28 (a) | -7.4 (a) | | 0.83 | open |
+| *own* srlatch_first_arrival: wrong decisions at 1 ps | 0 | 0 | 0 | 0 | 0 | met |
+| *own* srlatch_resolve: 1 ps of skew | 200 ps | 186 | 462 | 352 | 112 | open |
+| *own* tdi_interpolation: worst crossing error | 0.25 LSB | 0.14 | 0.83 | 0.33 | 0.20 | open |
+| *own* tdi_latches: wrong latch decisions | 0 | 0 | 1 | 0 | 0 | open |
+| *own* bootstrap_gate: gate shortfall over 0.18 to 0.52 V | 5 % | 3.78 | 4.20 | 4.25 | 3.44 | met |
+| *own* cmp_decision: 1 mV at the comparator | 600 ps | 392 | 721 | 676 | 243 | open |
+| *own* clkgen_track: track phase | >= 2.0 ns | 2.13 | 1.98 | 2.03 | 2.20 | open |
+| ramp_300msps (stretch) | 1 LSB | not run to the end | | | | open |
+
+Notes on the runs behind the table:
+
+- (a) The full run's ramp at ss_cold stopped on a bench fault that has since been fixed, and its figures here come from the same bench on six samples with trim codes 8 (`benches/ramp.py --inputs`, build run). The tt capture margin also comes from a six-sample run, because the margin's definition changed after the full run (a latch that keeps F low is now counted by its VTC edge).
+- (b) Five of the twenty samples stopped on a convergence failure in the full run. The figure is the worst of the fifteen that finished.
+- (c) Seventeen of the twenty samples finished before the run was stopped. Two of the 51 trimmed offsets exceed 4.7 mV. The untrimmed offsets spread with a standard deviation of 8.8 mV.
+- The block rows (srlatch, tdi, cmp_decision, bootstrap_gate, clkgen_track) come from `signoff sim signoff/fagtwostepadc.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold` on the same day.
 
 Offsets are referred to the differential input. A VTC offset at the converter input is about 2.4 times its value at the VTC input, because the C-DAC passes the residue with alpha = 0.42.
 
@@ -68,7 +94,18 @@ Each design failure met so far has a short note in `doc/failures/`. The design r
 
 ## Simulation cost
 
-SIMULATION_COST
+The figures are ngspice seconds on one thread, with eight runs sharing the machine, from the full run of 2026-12-20.
+
+| Run | Conversions | Time |
+|---|---|---|
+| ramp, converter transient at tt | 129 | 22.6 s per conversion, 49 min |
+| ramp, trim search at tt | 4 transients of 3 | 7 min |
+| ramp, encoder on the recorded decisions | 129 | 6 s |
+| vtc_offset, one mismatch sample | 30 | 12 min |
+| cmp_offset, one mismatch sample (front end alone) | 42 | 3.5 min |
+| power at tt | 33 | 5.3 min |
+
+This is about six times the target of 12 core-minutes for a ramp and twelve times the target of one core-minute for a mismatch sample. The fine stage needs `reltol=5e-4` to hold its crossings within 4 ps (doc/failures/benches.md), which costs 2.3 times the iterations of a loose setting. The whole `signoff run` took about 2 hours on eight cores; the wall time of each CI run is printed at its end.
 
 ## Layout of the repository
 

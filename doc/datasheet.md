@@ -21,17 +21,36 @@ One LSB is 9.375 mV. The output code is floor(Vd / LSB) + 32, clipped to 0..63, 
 
 The falling edge of CLK samples. Times are from the falling CLK edge at the clkgen input, from the clkgen bench (`signoff sim signoff/fagtwostepadc.toml clkgen`).
 
-TIMING_TABLE
+| Event after the falling CLK edge | tt | ss_cold | ss_hot | ff_cold | Unit |
+|---|---|---|---|---|---|
+| comparators clocked (CMPCLK) | 0.47 | 0.67 | 0.64 | 0.34 | ns |
+| dacctl deadline (DL) | 0.96 | 1.28 | 1.27 | 0.74 | ns |
+| segments joined (JOIN) | 1.02 | 1.40 | 1.35 | 0.79 | ns |
+| VTCs fired (FIRE) | 1.32 | 1.84 | 1.77 | 1.01 | ns |
+| CAP rises, after the rising CLK edge | 92 | 134 | 138 | 65 | ps |
+| first analog reset after CAP | 0.21 | 0.30 | 0.29 | 0.15 | ns |
+| track phase | 2.13 | 1.98 | 2.03 | 2.20 | ns |
+
+At ss_cold and ss_hot the VTCs need 1.1 to 1.3 ns after FIRE, so the fine decisions come after CAP and the converter does not work at 200 MS/s there yet.
 
 ## Transfer characteristic
 
 ![128-sample ramp at tt](ramp_tt.png)
 
-RAMP_TEXT
+The plot is the ramp bench at tt in the full signoff run of 2026-12-20, with trim codes 9, 8 and 7 from its own search (schematic). All 64 codes appear, and 17 of the 128 samples read one code high, all at inputs a quarter LSB above a code edge. That is a fine-stage offset of about +0.3 LSB, inside the 1 LSB limit. At ff_cold the same bench gives no missing code and the same worst error of 1 LSB. The slow corners do not convert yet (see Conversion timing).
 
 ## Power
 
-POWER_TEXT
+Power at tt, 200 MS/s, on a full-scale sine over 32 conversions, from the power bench in the full signoff run of 2026-12-20 (schematic):
+
+| Supply | Power | Unit |
+|---|---|---|
+| VDD | 2.387 | mW |
+| VRT, VCM, VRB, VCMV | -0.009 (returned) | mW |
+| logic (encoder), estimate | 0.569 | mW |
+| total | 2.947 | mW |
+
+The logic share is an estimate from synthesis and OpenSTA with the kit's stock Liberty and no wiring (`scripts/logic_power.py`), not a simulation. The total is above the specification's 2.5 mW.
 
 ## Trim procedure
 
