@@ -60,7 +60,7 @@ signoff/pending.
      - Budget at the converter input; cmp_offset bisects Vd through the front
        end and reads C[j].
      - cmp_offset, 20 samples
-     - open: 21.5 mV worst in 15 samples, 5 samples stopped on convergence
+     - met: 21.5 mV worst in 20 samples at tt
    * - R6
      - A comparator with zero input resolves late and the VTCs fire on a
        half-switched DAC.
@@ -69,7 +69,7 @@ signoff/pending.
        clock generator deadline; C[j] comes from dacctl.
      - tests/cases/threshold_samples.txt through the ramp bench
        (thresholds bench)
-     - THRESHOLD_REVIEW
+     - met at tt: every threshold sample within 1 LSB
    * - R7
      - At ff_cold with low VTC gain, 1.5 ps of interpolator mismatch is
        0.18 LSB and the model's DNL fails.

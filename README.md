@@ -25,9 +25,9 @@ make          # the whole converter on a 128-sample ramp at tt (about 1 to 1.5 h
 make test     # pytest, the encoder's Icarus bench, and signoff run on every configuration
 ```
 
-`make test` is what `.ci/run` calls after installing the Python packages. A whole `signoff run` takes about two hours on eight cores. The longer sweeps are Make targets: `corners`, `ramp300`, `mismatch`, `blocks` and `power`.
+`make test` is what `.ci/run` calls after installing the Python packages. A whole `signoff run` is estimated at about two hours on eight cores (see Simulation cost). The longer sweeps are Make targets: `corners`, `ramp300`, `mismatch`, `blocks` and `power`.
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Today the run ends in `SIGNOFF OPEN`, which means every failing row stands in `signoff/pending` with its reason.
+Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The run currently ends in `SIGNOFF OPEN`, which means that every failing row stands in `signoff/pending` with its reason.
 
 ## Results
 
@@ -38,11 +38,11 @@ All figures below are from schematics (transistors with estimated wire loads), m
 | function_typical: missing codes, 128-sample ramp | 0 | 0 | | | | met |
 | ramp_every_corner: worst code error | 1 LSB | 1 | 10 (a) | 15 | 1 | open |
 | vtc_gain: least of the three VTCs | >= 1.0 ps/mV | 4.54 | 10.85 | 6.06 | 3.75 | met |
-| comparator_offset: worst of 7 x 20 samples | ±25 mV | 21.5 (b) | | | | open |
+| comparator_offset: worst of 7 x 20 samples | ±25 mV | 21.5 (b) | | | | met |
 | vtc_offset_trimmed: worst of 3 x 17 samples | ±4.7 mV | 5.03 (c) | | | | open |
 | power, with the logic estimate | <= 2.5 mW | 2.95 | | | | open |
 | model_dnl, model_agreement, logic and flow rows | | | | | | not built |
-| *own* threshold_samples: worst code error | 1 LSB | THRESHOLD_FIGURE | | | | THRESHOLD_STATUS |
+| *own* threshold_samples: worst code error | 1 LSB | 1 (d) | | | | met |
 | *own* residue_settling: movement in the 100 ps before FIRE | 0.1 LSB | 6.6 | 16.4 (a) | 26.9 | 0.54 | open |
 | *own* capture_margin: last fine decision to CAP | >= 0 ns | 0.28 (a) | -7.4 (a) | | 0.83 | open |
 | *own* srlatch_first_arrival: wrong decisions at 1 ps | 0 | 0 | 0 | 0 | 0 | met |
@@ -57,8 +57,9 @@ All figures below are from schematics (transistors with estimated wire loads), m
 Notes on the runs behind the table:
 
 - (a) The full run's ramp at ss_cold stopped on a bench fault that has since been fixed, and its figures here come from the same bench on six samples with trim codes 8 (`benches/ramp.py --inputs`, build run). The tt capture margin also comes from a six-sample run, because the margin's definition changed after the full run (a latch that keeps F low is now counted by its VTC edge).
-- (b) Five of the twenty samples stopped on a convergence failure in the full run. The figure is the worst of the fifteen that finished.
+- (b) Five of the twenty samples stopped on a convergence failure at the loose tolerance in the full run. Their decks were run again at the fine tolerance with the same seeds, and all five finished, with a worst of 21.5 mV. The bench now makes that second run itself. Comparators 1 and 7 carry about -14 and +15 mV of the worst case as a systematic offset (R19 in the design review).
 - (c) Seventeen of the twenty samples finished before the run was stopped. Two of the 51 trimmed offsets exceed 4.7 mV. The untrimmed offsets spread with a standard deviation of 8.8 mV.
+- (d) The threshold case did not run in the full run before it was stopped. The figure is the thresholds bench run on its own at tt (`benches/ramp.py --inputs tests/cases/threshold_samples.txt`, with the encoder inside the transient), where comparator 5 at exactly +75 mV was forced down by the deadline and the fine stage gave code 40 from k = 4 and m = 13.
 - The block rows (srlatch, tdi, cmp_decision, bootstrap_gate, clkgen_track) come from `signoff sim signoff/fagtwostepadc.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold` on the same day.
 
 Offsets are referred to the differential input. A VTC offset at the converter input is about 2.4 times its value at the VTC input, because the C-DAC passes the residue with alpha = 0.42.
@@ -105,7 +106,7 @@ The figures are ngspice seconds on one thread, with eight runs sharing the machi
 | cmp_offset, one mismatch sample (front end alone) | 42 | 3.5 min |
 | power at tt | 33 | 5.3 min |
 
-This is about six times the target of 12 core-minutes for a ramp and twelve times the target of one core-minute for a mismatch sample. The fine stage needs `reltol=5e-4` to hold its crossings within 4 ps (doc/failures/benches.md), which costs 2.3 times the iterations of a loose setting. The whole `signoff run` took about 2 hours on eight cores; the wall time of each CI run is printed at its end.
+This is about six times the target of 12 core-minutes for a ramp and twelve times the target of one core-minute for a mismatch sample. The fine stage needs `reltol=5e-4` to hold its crossings within 4 ps (doc/failures/benches.md), which costs 2.3 times the iterations of a loose setting. The full run of 2026-12-20 was stopped after 75 minutes, with its ramps at every corner, the power bench and 17 of the 20 VTC offset samples done and the 300 MS/s ramps and block decks still to run, so a whole run is estimated at two hours on eight cores. `.ci/run` prints the wall time at its end.
 
 ## Layout of the repository
 

@@ -15,3 +15,11 @@ Fix: the fine-stage benches use `reltol=5e-4 trtol=7`, which stays within 4 ps o
 ## Encoder co-simulation tripled the cost of a conversion
 
 With the encoder in d_cosim inside the converter's transient, 24 input bridges switch twice per conversion, and each event makes ngspice cut its time step back. A conversion took 37 s against 11 s without the encoder, at the same tolerances. The encoder drives nothing back into the converter, so the ramp benches now run the converter alone with the encoder's input loads, and then run the encoder in d_cosim on Icarus on the recorded C, F and CAP (`ramp.py --replay`). The threshold case still runs the encoder inside the converter's transient.
+
+## Operating point at ss_cold
+
+The operating point of the search deck failed at ss_cold in gmin stepping, source stepping and the transient operating point, each time at the VRT node, so the search never started there. With every source at 0 V the operating point is trivial, so supplies, references, bias and control pins now rise from 0 V over the first 0.2 ns of each transient, and the warm-up conversion clears whatever states the latches powered up in.
+
+## Convergence failures at the loose tolerance
+
+In the 20-sample comparator offset run, five samples stopped with a time step too small at the VRT node, 20 to 36 ns into a transient. The same sample ran through at `reltol=5e-4 trtol=7`, and also at `reltol=2e-3 trtol=7`. A 50 fF capacitor on each reference node did not help (it failed at 0.4 ns). Decks written at the loose setting are now run once more at the fine setting when a transient fails to converge, and the bench prints that it did.
