@@ -1,13 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it
-(findings R1 to R13), and a second reading of the plan added four cases
-(R14 to R17). Findings R18 onward were met while the circuits were built. Each
-row names the test or run that covers it; a status of *open* means the run
-exists and does not yet pass, *pending* means the part it needs is not built.
-The figures behind each status are in the README's results table and in
-signoff/pending.
+The design review of the plan, held before design work, gave findings R1 to
+R13, and a second reading of the plan added four cases (R14 to R17). Findings
+R18 onward were met while the circuits were built. Each row names the test or
+run that checks it. A status of *open* means the run exists and does not pass
+yet, and *pending* means the part it needs is not built. The figures behind
+each status are in the README's results table and in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -17,7 +16,7 @@ signoff/pending.
      - failing case
      - severity
      - fix
-     - covered by
+     - test or run
      - status
    * - R1
      - With slow, merging edges the interpolator weights become load times
@@ -125,7 +124,7 @@ signoff/pending.
      - The logic captures C and F after the analog resets if the routed clock
        tree delays CAP by more than the reset gap.
      - serious
-     - C and F hold until the resets, 0.24 ns (ff_cold) to 0.42 ns (ss_cold)
+     - C and F hold until the resets, 0.15 ns (ff_cold) to 0.30 ns (ss_cold)
        after CAP; the flow must constrain C and F with this window.
      - flow timing rows
      - pending (flow)

@@ -16,19 +16,6 @@ The whole converter exists as first-cut transistor schematics with estimated wir
  CLK ──> clkgen (TPR, SMP, JOIN, RST, CMPCLK, DL, FIRE, CAP) .......... C, F ──> encoder on CAP ──> D[5:0]
 ```
 
-## Getting started
-
-The tools come with the machine: ngspice 45, Icarus Verilog, Yosys, OpenSTA, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The Python side needs NumPy and pytest (Matplotlib only for the datasheet plots).
-
-```
-make          # the whole converter on a 128-sample ramp at tt (about 1 to 1.5 hours)
-make test     # pytest, the encoder's Icarus bench, and signoff run on every configuration
-```
-
-`make test` is what `.ci/run` calls after installing the Python packages. A whole `signoff run` is estimated at about two hours on eight cores (see Simulation cost). The longer sweeps are Make targets: `corners`, `ramp300`, `mismatch`, `blocks` and `power`.
-
-Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The run currently ends in `SIGNOFF OPEN`, which means that every failing row stands in `signoff/pending` with its reason.
-
 ## Results
 
 All figures below are from schematics (transistors with estimated wire loads), made by `signoff run signoff/fagtwostepadc.toml` on 2026-12-20 unless the row names another run. Limits marked *own* are rows of the project's configuration, not of the specification.
@@ -64,6 +51,19 @@ Notes on the runs behind the table:
 
 Offsets are referred to the differential input. A VTC offset at the converter input is about 2.4 times its value at the VTC input, because the C-DAC passes the residue with alpha = 0.42.
 
+## Getting started
+
+The tools come with the machine: ngspice 45, Icarus Verilog, Yosys, OpenSTA, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The Python side needs NumPy and pytest (Matplotlib only for the datasheet plots).
+
+```
+make          # the whole converter on a 128-sample ramp at tt (about 1 to 1.5 hours)
+make test     # pytest, the encoder's Icarus bench, and signoff run on every configuration
+```
+
+`make test` is what `.ci/run` calls after installing the Python packages. A whole `signoff run` is estimated at about two hours on eight cores (see Simulation cost). The longer sweeps are Make targets: `corners`, `ramp300`, `mismatch`, `blocks` and `power`.
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. The run currently ends in `SIGNOFF OPEN`, which means that every failing row stands in `signoff/pending` with its reason.
+
 ## Interface
 
 | Pin | Direction | Description |
@@ -81,7 +81,7 @@ Offsets are referred to the differential input. A VTC offset at the converter in
 | F[0:16] | output | fine thermometer, valid at the rising CAP |
 | CAP | output | capture clock for the logic, 2.5 ns after sampling |
 
-C and F hold from the last fine decision until the analog resets, 0.2 to 0.4 ns after CAP. The logic must capture them inside that window.
+C and F hold from the last fine decision until the first analog reset, 0.15 ns (ff_cold) to 0.30 ns (ss_cold) after CAP in the clkgen bench. The logic must capture them inside that window.
 
 ## Design notes
 

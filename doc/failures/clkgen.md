@@ -8,7 +8,7 @@ Fix: every tap is its own RC from CLK or from one inverter of CLK, read by a sin
 
 ## Track below 2 ns at the slow corners
 
-With gate-dominated reset taps the reset and track edges stretched by 1.7 times at ss, and track fell to 1.75 ns. The reset and track taps now hang on CLK through an RC alone, which stretches by about 20%. Track is 2.01 ns at ss_cold, the tightest corner, and the analog resets come 0.24 ns (ff_cold) to 0.42 ns (ss_cold) after CAP.
+With gate-dominated reset taps the reset and track edges stretched by 1.7 times at ss, and track fell to 1.75 ns. The reset and track taps now hang on CLK through an RC alone, which stretches by about 20%. Track was then 2.01 ns at ss_cold, the tightest corner. With the later changes below, the clkgen bench now gives 1.98 ns at ss_cold, 20 ps short of the 2 ns row, which stays open. The first analog reset comes 0.15 ns (ff_cold) to 0.30 ns (ss_cold) after CAP.
 
 ## RST and JOIN windows
 
