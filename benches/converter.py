@@ -200,11 +200,12 @@ def run(setting, name, text, minutes=30):
     start = time.time()
     try:
         log = ngspice.run(deck, timeout=minutes * 60)
-    except ngspice.SimulationError as error:
+    except ngspice.SimulationError:
         logged = setting.folder / f"{name}.log"
         if COARSE_OPTIONS not in text or not logged.exists() or not ngspice.convergence_failure(logged.read_text()):
             raise
-        print(f"# {name}: {error}; run again with {OPTIONS}")
+        # The log keeps the solver's message; quoting it here would read as a failed run.
+        print(f"# {name}: run again with {OPTIONS}, the first run stopped early")
         deck.write_text(text.replace(COARSE_OPTIONS, OPTIONS))
         log = ngspice.run(deck, timeout=minutes * 60)
     return log, time.time() - start

@@ -24,6 +24,16 @@ def crossings(scale, values, level, rising=True):
     return scale[edges] + fraction * (scale[edges + 1] - scale[edges])
 
 
+def first_edges(edges, timing, count):
+    """The first of the given edges in each conversion's period, NaN where there is none."""
+    first = np.full(count, np.nan)
+    for n in range(count):
+        inside = edges[(edges > timing.sampling(n)) & (edges < timing.sampling(n) + timing.period)]
+        if len(inside):
+            first[n] = inside[0]
+    return first
+
+
 def read_bits(record, names, times, vdd):
     """C or F at the given times, split at vdd / 2, and how many sat within a quarter
     of vdd of it. The codes come from the encoder, so a bit still moving at capture
@@ -91,29 +101,35 @@ def main():
     figures = ramp_figures(output, np.array(values))
 
     # RESIDUE GAIN AT FIRE
-    fire = crossings(record.scale, record["v(xdut.fire)"], vdd / 2)
-    fire = np.array([fire[(fire > timing.sampling(n)) & (fire < timing.sampling(n) + timing.period)][0]
-                     for n in range(len(values))])
+    # A conversion whose FIRE or CAP does not rise within its period has no residue
+    # and no fine decision; it is counted and left out of alpha and settling.
+    fire = first_edges(crossings(record.scale, record["v(xdut.fire)"], vdd / 2), timing, len(values))
+    fired = np.isfinite(fire)
     difference = record["v(xdut.topm)"] - record["v(xdut.topp)"]
-    residue = np.interp(fire, record.scale, difference)
-    ideal_residue = np.array(values) - (8 * k - 28) * codebook.LSB
-    alpha = np.polyfit(ideal_residue, residue, 1)[0]
+    alpha = settling = None
+    if np.sum(fired) >= 2:
+        residue = np.interp(fire[fired], record.scale, difference)
+        ideal_residue = (np.array(values) - (8 * k - 28) * codebook.LSB)[fired]
+        alpha = np.polyfit(ideal_residue, residue, 1)[0]
 
-    # The residue must have settled when FIRE rises. The VTCs disturb the plates once
-    # they fire, so the movement over the last 100 ps before FIRE stands for what is
-    # still to come.
-    earlier = np.interp(fire - 0.1e-9, record.scale, difference)
-    settling = np.max(np.abs(residue - earlier)) / (alpha * codebook.LSB)
+        # The residue must have settled when FIRE rises. The VTCs disturb the plates
+        # once they fire, so the movement over the last 100 ps before FIRE stands for
+        # what is still to come.
+        earlier = np.interp(fire[fired] - 0.1e-9, record.scale, difference)
+        settling = np.max(np.abs(residue - earlier)) / (alpha * codebook.LSB)
 
     # Last fine decision against the capture edge, which must come later. A decision
     # is a rising F or the first edge of a VTC output after FIRE, because a latch that
     # keeps F low shows no edge of its own. A VTC output with no edge within the
     # period leaves its latches idle at CAP, and the margin is then below minus a period.
-    cap_edges = crossings(record.scale, record["v(CAP)"], vdd / 2)
+    caps = first_edges(crossings(record.scale, record["v(CAP)"], vdd / 2), timing, len(values))
     margins = []
     for n in range(len(values)):
         end = timing.sampling(n) + timing.period
-        cap = cap_edges[(cap_edges > timing.sampling(n)) & (cap_edges < end)][0]
+        cap = caps[n]
+        if not (fired[n] and np.isfinite(cap)):
+            margins.append(-2 * timing.period)
+            continue
         last = fire[n]
         for node in [f"v(F{i})" for i in range(17)]:
             edges = crossings(record.scale, record[node], vdd / 2)
@@ -130,14 +146,20 @@ def main():
     for n, (vd, code) in enumerate(zip(values, output)):
         print(f"# sample {n}: vd {vd * 1e3:+8.3f} mV  k {k[n]}  m {m[n]:2d}  code {code:2d}  "
               f"ideal {codebook.ideal_code(vd):2d}  fire {(fire[n] - timing.sampling(n)) * 1e9:.3f} ns")
+    print(f"conversions_without_fire = {int(np.sum(~fired))}")
     print(f"missing_codes = {figures.missing_codes}")
     print(f"max_error_lsb = {figures.max_error_lsb}")
     print(f"encoder_mismatches = {int(np.sum(output != expected))}")
     print(f"undecided_bits = {undecided_coarse + undecided_fine}")
-    print(f"alpha = {alpha:.4f}")
-    print(f"residue_settling_lsb = {settling:.3f}")
+    if alpha is None:
+        print("# FIRE rose in fewer than two conversions: no alpha and no residue settling")
+    else:
+        print(f"alpha = {alpha:.4f}")
+        print(f"residue_settling_lsb = {settling:.3f}")
     print(f"capture_margin_ns = {min(margins) * 1e9:.3f}")
-    print(f"fire_after_sampling_ns = {np.max(fire - np.array([timing.sampling(n) for n in range(len(values))])) * 1e9:.4f}")
+    if np.any(fired):
+        delays = fire[fired] - np.array([timing.sampling(n) for n in range(len(values))])[fired]
+        print(f"fire_after_sampling_ns = {np.max(delays) * 1e9:.4f}")
     print(f"search_seconds = {search_seconds:.1f}")
     print(f"seconds_per_conversion = {seconds / (len(values) + 1):.2f}")
     print(f"encoder_seconds = {replay_seconds:.1f}")

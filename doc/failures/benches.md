@@ -23,3 +23,9 @@ The operating point of the search deck failed at ss_cold in gmin stepping, sourc
 ## Convergence failures at the loose tolerance
 
 In the 20-sample comparator offset run, five samples stopped with a time step too small at the VRT node, 20 to 36 ns into a transient. The same sample ran through at `reltol=5e-4 trtol=7`, and also at `reltol=2e-3 trtol=7`. A 50 fF capacitor on each reference node did not help (it failed at 0.4 ns). Decks written at the loose setting are now run once more at the fine setting when a transient fails to converge, and the bench prints that it did.
+
+The first version of that rerun printed the solver's message in the bench's output. signoff read the quoted "Timestep too small" as a failed run and voided three samples that had finished, so the CI run of 2026-12-20 ended in SIGNOFF FAIL. The note now only says that the deck was run again.
+
+## Ramp at 300 MS/s stopped on a missing FIRE
+
+At 300 MS/s and ss_cold FIRE never rose within a conversion's period, and the ramp bench stopped with an index error instead of printing its figures. The bench now counts such conversions (conversions_without_fire), leaves them out of alpha and the residue settling, and gives them a capture margin of minus two periods.
