@@ -43,7 +43,7 @@ All figures below are from schematics (transistors with estimated wire loads), m
 
 Notes on the table:
 
-- (a) Five of the twenty samples stop on a convergence failure at the loose tolerance, and the bench runs them again at the fine one (doc/failures/benches.md). In the CI run signoff voided three of them, because the bench's note of the rerun quoted the solver's message. The note no longer quotes it, and the five samples were run through the changed bench again with the same seeds (build run), all within the figure shown. Comparators 1 and 7 carry about -14 and +15 mV of the worst case as a systematic offset (R19 in the design review).
+- (a) Five of the twenty samples stop on a convergence failure at the loose tolerance, and the bench runs them again at the fine one (doc/failures/benches.md). In the CI run signoff voided three of them, because the bench's note of the rerun quoted the solver's message. The note no longer quotes it, and `signoff sim signoff/fagtwostepadc.toml cmp_offset --samples 20` with the changed bench then read all twenty samples and met the row, with the figure shown. Comparators 1 and 7 carry about -14 and +15 mV of the worst case as a systematic offset (R19 in the design review).
 - (b) Two of the 60 trimmed offsets exceed 4.7 mV. The untrimmed offsets spread with a standard deviation of 8.8 mV and reach 20.8 mV.
 - (c) The threshold case runs the encoder inside the converter's transient. Comparator 5 at exactly +75 mV is forced down by the deadline, and the fine stage gives code 40 from k = 4 and m = 13.
 - (d) At 300 MS/s and ss_cold FIRE never rose within a period, and the bench stopped on it. The figure comes from the bench's analysis, since changed to count such conversions, run again on the CI run's recorded waveforms.
@@ -62,7 +62,7 @@ make test     # pytest, the encoder's Icarus bench, and signoff run on every con
 
 `make test` is what `.ci/run` calls after installing the Python packages. A whole `signoff run` takes about two hours on eight cores (see Simulation cost). The longer sweeps are Make targets: `corners`, `ramp300`, `mismatch`, `blocks` and `power`.
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Every row that fails today stands in `signoff/pending` with its reason, so a run is expected to end in `SIGNOFF OPEN`. The CI run of 2026-12-20 ended in `SIGNOFF FAIL` on the comparator offset bench's printed note alone (note (a) under Results), which has been changed since.
+Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Every row that fails today stands in `signoff/pending` with its reason, so a run is expected to end in `SIGNOFF OPEN`. The CI run of 2026-12-20 ended in `SIGNOFF FAIL` on the comparator offset bench's printed note alone (note (a) under Results). The note has been changed since, and the row was run again alone, not the whole CI.
 
 ## Interface
 
