@@ -123,6 +123,9 @@ def main():
     # keeps F low shows no edge of its own. A VTC output with no edge within the
     # period leaves its latches idle at CAP, and the margin is then below minus a period.
     caps = first_edges(crossings(record.scale, record["v(CAP)"], vdd / 2), timing, len(values))
+    latch_edges = [crossings(record.scale, record[f"v(F{i})"], vdd / 2) for i in range(17)]
+    vtc_edges = [np.sort(np.concatenate([crossings(record.scale, record[node], vdd / 2, rising)
+                                         for rising in (True, False)])) for node in VTC_OUTPUTS]
     margins = []
     for n in range(len(values)):
         end = timing.sampling(n) + timing.period
@@ -131,14 +134,11 @@ def main():
             margins.append(-2 * timing.period)
             continue
         last = fire[n]
-        for node in [f"v(F{i})" for i in range(17)]:
-            edges = crossings(record.scale, record[node], vdd / 2)
+        for edges in latch_edges:
             edges = edges[(edges > fire[n]) & (edges < cap + 0.25e-9)]
             if len(edges):
                 last = max(last, edges.max())
-        for node in VTC_OUTPUTS:
-            edges = np.sort(np.concatenate([crossings(record.scale, record[node], vdd / 2, rising)
-                                            for rising in (True, False)]))
+        for edges in vtc_edges:
             edges = edges[(edges > fire[n]) & (edges < end)]
             last = max(last, edges[0]) if len(edges) else end + timing.period
         margins.append(cap - last)
