@@ -3,18 +3,23 @@ CONFIG := signoff/fagtwostepadc.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_cold
 JOBS ?= $(shell nproc)
+OUTS := $(addprefix build/signoff/,$(basename $(notdir $(CONFIGS))))
+SHELL := /bin/bash
 
-.PHONY: ramp test pytest rtl cosim signoff corners ramp300 mismatch blocks power logic-power clean
+.PHONY: ramp test pytest rtl cosim signoff cost corners ramp300 mismatch blocks power logic-power clean
 
 # CONVERTER ON A RAMP AT TT
 ramp: cosim
 	signoff sim $(CONFIG) ramp --corner tt
 
 # TESTS AND SIGN-OFF
+# Every configuration runs even when one fails, and the cost of all of them is printed.
 test: cosim
 	$(PYTHON) -m pytest -q
 	$(MAKE) -s -C rtl sim
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config -j $(JOBS) || exit 1; done
+	@status=0; TIMEFORMAT="signoff run %R s wall, %U s user, %S s system"; \
+	for config in $(CONFIGS); do echo "signoff run $$config"; time signoff run $$config -j $(JOBS) || status=1; done; \
+	$(PYTHON) scripts/cost.py $(OUTS) || status=1; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q
@@ -27,6 +32,10 @@ cosim:
 
 signoff: cosim
 	@for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
+
+# COST OF THE LAST RUNS
+cost:
+	$(PYTHON) scripts/cost.py $(OUTS)
 
 # LONGER SWEEPS
 corners: cosim

@@ -146,15 +146,36 @@ def supplies(vdd):
     return lines + [f"IIBIAS IBIAS 0 {power_up(IBIAS)}"]
 
 
-def controls(setting, levels, parametric=False):
-    """Static control pins through 1 kohm, as from the logic's outputs. Parametric pins
-    are .params that a .control loop can alter between runs."""
+def controls(setting, levels):
+    """Static control pins through 1 kohm, as from the logic's outputs."""
     lines = []
-    if parametric:
-        lines.append(".param " + " ".join(f"p_{pin.lower()}={level}" for pin, level in levels.items()))
     for pin, level in levels.items():
-        value = f"{{{setting.vdd}*p_{pin.lower()}}}" if parametric else f"{setting.vdd * level}"
-        lines += [f"V{pin}S {pin}S 0 {power_up(value)}", f"R{pin} {pin}S {pin} 1k"]
+        lines += [f"V{pin}S {pin}S 0 {power_up(setting.vdd * level)}", f"R{pin} {pin}S {pin} 1k"]
+    return lines
+
+
+def schedule(setting, timing, pin, levels):
+    """A control pin that holds levels[n] through conversion n. Each change is made in the
+    track phase ahead of its conversion, 0.5 ns after the previous capture edge, when the
+    calibration unit switches are held open."""
+    points = [(0.0, 0), (POWER_UP, levels[0])]
+    for n in range(1, len(levels)):
+        if levels[n] != levels[n - 1]:
+            change = timing.capture(n - 1) + 0.5e-9
+            points += [(change, levels[n - 1]), (change + 50e-12, levels[n])]
+    pwl = " ".join(f"{t:.5e} {setting.vdd * level:g}" for t, level in points)
+    return [f"V{pin}S {pin}S 0 PWL({pwl})", f"R{pin} {pin}S {pin} 1k"]
+
+
+def trim_sources(setting, trims):
+    """Trim pins from DC sources, which a search alters between the conversions of one
+    transient. They stand at their level from t = 0, ahead of the supply ramp, and only
+    switch gates see them."""
+    lines = []
+    for vtc, pin in TRIM_PINS.items():
+        for bit in (3, 2, 1, 0):
+            level = setting.vdd * ((trims[vtc] >> bit) & 1)
+            lines += [f"V{pin}{bit}S {pin}{bit}S 0 DC {level:g}", f"R{pin}{bit} {pin}{bit}S {pin}{bit} 1k"]
     return lines
 
 
@@ -221,56 +242,75 @@ def transient(stop):
 
 # TRIM SEARCH
 
-def implant(setting, timing, vtcs=VTCS):
-    """CALUP and CALDN for the search: conversion n implants the reference of vtcs[n]
-    (CALDN for r = -8 LSB, none for 0, CALUP for +8 LSB) while p_cal is 1. Each level
-    changes during the track phase ahead of its conversion, when the calibration unit
-    switches are held open."""
-    lines = []
-    for index, pin in enumerate(("CALUP", "CALDN")):
-        points = [(0.0, 0), (POWER_UP, IMPLANT[vtcs[0]][index])]
-        for n, vtc in enumerate(vtcs[1:], start=1):
-            change = timing.capture(n - 1) + 0.5e-9
-            points += [(change, points[-1][1]), (change + 50e-12, IMPLANT[vtc][index])]
-        pwl = " ".join(f"{t:.5e} {{{setting.vdd * level}*p_cal}}" for t, level in points)
-        lines += [f"V{pin}S {pin}S 0 PWL({pwl})", f"R{pin} {pin}S {pin} 1k"]
-    return lines
+def search_plan(first, vtcs=VTCS):
+    """Conversion index of each (bit, VTC) step of the successive approximation, which
+    starts at conversion first and takes one conversion per VTC and bit."""
+    return {(bit, vtc): first + (3 - bit) * len(vtcs) + slot for bit in (3, 2, 1, 0) for slot, vtc in enumerate(vtcs)}
 
 
-def search_control(setting, timing, vtcs=VTCS):
-    """Control lines of the calibration search. Each successive approximation step is
-    one transient of one conversion per VTC, read from that VTC's own latch at the
-    rising CAP, where the logic captures it. A larger code moves the crossing toward
-    larger r, so a latch that reads 1 (residue above the crossing) keeps the trial bit."""
-    stop = timing.capture(len(vtcs) - 1) + 0.5e-9
-    # State vectors live in the const plot, which every later transient can see.
-    lines = ["setplot const", "alterparam p_cal = 1", "alterparam p_search = 1"]
-    for vtc in vtcs:
-        pin = TRIM_PINS[vtc].lower()
-        lines += [f"alterparam p_{pin}{bit} = 0" for bit in (3, 2, 1, 0)]
-        lines += [f"let d{bit}_{vtc} = 0" for bit in (3, 2, 1, 0)]
+def search_levels(count, first, vtcs=VTCS):
+    """CAL, SEARCH, CALUP and CALDN for each of count conversions, with the search from
+    conversion first: the input units sample VCM and each conversion implants the
+    reference of its VTC (CALDN for r = -8 LSB, none for 0, CALUP for +8 LSB)."""
+    levels = {pin: [0] * count for pin in ("CAL", "SEARCH", "CALUP", "CALDN")}
+    for (bit, vtc), n in search_plan(first, vtcs).items():
+        levels["CAL"][n] = levels["SEARCH"][n] = 1
+        levels["CALUP"][n], levels["CALDN"][n] = IMPLANT[vtc]
+    return levels
+
+
+def search_steps(setting, timing, first, vtcs=VTCS):
+    """Stops of the search in a running transient, each with the control lines that run
+    there. After the conversions of a bit, each VTC's own latch is read at the rising CAP,
+    where the logic captures it, and the trim sources are altered for the next bit. A
+    larger code moves the crossing toward larger r, so a latch that reads 1 (residue above
+    the crossing) keeps the trial bit. Every trim starts at code 8, the first trial."""
+    plan = search_plan(first, vtcs)
+    steps = []
     for bit in (3, 2, 1, 0):
-        lines += [f"alterparam p_{TRIM_PINS[vtc].lower()}{bit} = 1" for vtc in vtcs]
-        lines += transient(stop)
-        for n, vtc in enumerate(vtcs):
+        lines = []
+        for vtc in vtcs:
+            n = plan[(bit, vtc)]
+            source = f"v{TRIM_PINS[vtc].lower()}{bit}s"
             lines += [f"meas tran tcap when v(CAP)={setting.vdd / 2} rise=1 from={timing.sampling(n):.4e}",
                       f"meas tran latch find v(F{OWN_LATCH[vtc]}) at=$&tcap",
-                      f"echo \"# search {vtc} bit {bit} latch $&latch\"", f"if latch < {setting.vdd / 2}", f"  alterparam p_{TRIM_PINS[vtc].lower()}{bit} = 0", "else",
+                      f"echo \"# search {vtc} bit {bit} latch $&latch\"",
+                      f"if latch < {setting.vdd / 2}", f"  alter {source} dc = 0", "else",
                       f"  let d{bit}_{vtc} = 1", "end"]
-    for vtc in vtcs:
-        lines += [f"let code = 8*d3_{vtc} + 4*d2_{vtc} + 2*d1_{vtc} + d0_{vtc}", f"echo \"trim_{vtc} = $&code\""]
-    return lines + ["alterparam p_cal = 0", "alterparam p_search = 0"]
+            if bit:
+                lines.append(f"alter v{TRIM_PINS[vtc].lower()}{bit - 1}s dc = {setting.vdd}")
+        last = max(plan[(bit, vtc)] for vtc in vtcs)
+        steps.append((timing.capture(last) + 0.6e-9, lines))
+    codes = [f"let code = 8*d3_{vtc} + 4*d2_{vtc} + 2*d1_{vtc} + d0_{vtc}" for vtc in vtcs]
+    steps[-1][1].extend(line for vtc, code in zip(vtcs, codes) for line in (code, f"echo \"trim_{vtc} = $&code\""))
+    start = [f"let d{bit}_{vtc} = 0" for vtc in vtcs for bit in (3, 2, 1, 0)]
+    return start, steps
+
+
+def stepped(stop, start, steps):
+    """Control lines of one transient that stops at each step's time, runs its lines and
+    resumes. ngspice ends a transient that fails to converge early and runs on with stale
+    measures, so the run is voided unless it reached its stop time."""
+    lines = list(start) + [f"stop when time = {time:.5e}" for time, _ in steps] + ["run"]
+    for time, actions in steps:
+        lines += [f"if time[length(time) - 1] < {time * 0.999:.5e}",
+                  f"  echo \"error: the transient stopped before {time:.4e} s\"", "end"]
+        lines += actions + ["resume"]
+    return lines + ["let reached = time[length(time) - 1]", f"if reached < {stop * 0.999:.4e}",
+                    "  echo \"error: the transient stopped at $&reached s\"", "end"]
 
 
 def search_deck(setting, timing, vtcs=VTCS):
-    stop = timing.capture(len(vtcs) - 1) + 0.5e-9
-    levels = Controls().levels()
-    del levels["CALUP"], levels["CALDN"]
+    count = 4 * len(vtcs)
+    stop = timing.capture(count - 1) + 0.7e-9
+    levels = search_levels(count, 0, vtcs)
+    start, steps = search_steps(setting, timing, 0, vtcs)
     lines = [f"trim search at {setting.corner}", *includes(setting), *supplies(setting.vdd),
-             *timing.clock(setting.vdd), *controls(setting, levels, parametric=True),
-             *implant(setting, timing, vtcs), *staircase([0.0], timing), *core_instance(), *logic_loads(),
+             *timing.clock(setting.vdd), *trim_sources(setting, {vtc: 8 for vtc in VTCS}),
+             *[line for pin, pin_levels in levels.items() for line in schedule(setting, timing, pin, pin_levels)],
+             *staircase([0.0], timing), *core_instance(), *logic_loads(),
              OPTIONS, f".tran 100p {stop:.4e}", ".save v(CAP) " + " ".join(f"v(F{OWN_LATCH[v]})" for v in vtcs),
-             ".control", *search_control(setting, timing, vtcs), ".endc", ".end"]
+             ".control", *stepped(stop, start, steps), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -7,7 +7,19 @@ from fagtwostepadc.codes import LSB
 # Each VTC's own crossing seen through the converter input, with the coarse code
 # that puts it there: r = -8 LSB at k = 0, r = 0 at k = 4, r = +8 LSB at k = 7.
 NOMINAL = {"lo": -36 * LSB, "mid": 4 * LSB, "hi": 36 * LSB}
-SPREAD = {"untrimmed": 0.012, "trimmed": 0.004}   # V, inputs each side of the nominal crossing
+SPREAD = 0.020       # V, untrimmed inputs each side of the nominal crossing
+
+# The trimmed crossings are read at reltol=1e-4, which is within 2.4 ps of reltol=5e-5
+# in the latch-input time differences. The search setting is off by up to 6.4 ps, about
+# 3 mV at the converter input, which the untrimmed figures carry.
+READ_OPTIONS = "option reltol=1e-4 trtol=7"
+
+# CONVERSIONS OF THE ONE TRANSIENT
+# Two untrimmed reads per VTC, the search with its own stops, then one trimmed read per
+# VTC at its nominal crossing. One power-up and warm-up serve all of them.
+SEARCH_FIRST = 2 * len(converter.VTCS)
+TRIMMED_FIRST = SEARCH_FIRST + 4 * len(converter.VTCS)
+COUNT = TRIMMED_FIRST + len(converter.VTCS)
 
 
 def latch_inputs(vtc):
@@ -15,68 +27,59 @@ def latch_inputs(vtc):
     return f"xdut.xfine.a{i}", f"xdut.xfine.b{i}"
 
 
-def measure_round(setting, timing, spread):
-    """One transient of six conversions, two per VTC at x - spread and x + spread
-    about its current estimate x_<vtc>; each VTC's crossing estimate becomes the
-    zero of its latch-input time difference t_B - t_A, interpolated linearly."""
-    stop = timing.capture(5) + 0.1e-9
-    lines = converter.transient(stop)
+def inputs():
+    """Differential input of every conversion: two about each nominal crossing for the
+    untrimmed reads, common mode for the search, whose sampling switches stay off, and
+    the nominal crossing for the trimmed reads."""
+    values = [0.0] * COUNT
     for slot, vtc in enumerate(converter.VTCS):
-        a, b = latch_inputs(vtc)
-        for side in (0, 1):
-            n = 2 * slot + side
-            window = f"from={timing.sampling(n) + 0.5e-9:.4e} to={timing.capture(n):.4e}"
-            lines += [f"meas tran ta{side} when v({a})={setting.vdd / 2} cross=1 {window}",
-                      f"meas tran tb{side} when v({b})={setting.vdd / 2} cross=1 {window}",
-                      f"let dt{side} = tb{side} - ta{side}"]
-        lines += [f"let lower = x_{vtc} - {spread}", f"let upper = x_{vtc} + {spread}",
-                  f"let x_{vtc} = lower - dt0*(upper - lower)/(dt1 - dt0)",
-                  f"let g_{vtc} = (dt1 - dt0)/(upper - lower)"]
-    return lines
+        values[2 * slot] = NOMINAL[vtc] - SPREAD
+        values[2 * slot + 1] = NOMINAL[vtc] + SPREAD
+        values[TRIMMED_FIRST + slot] = NOMINAL[vtc]
+    return values
 
 
-def set_inputs(spread):
+def time_difference(setting, timing, vtc, n, name):
+    """t_B - t_A at the VTC's own latch in conversion n."""
+    a, b = latch_inputs(vtc)
+    window = f"from={timing.sampling(n) + 0.5e-9:.4e} to={timing.capture(n):.4e}"
+    return [f"meas tran ta when v({a})={setting.vdd / 2} cross=1 {window}",
+            f"meas tran tb when v({b})={setting.vdd / 2} cross=1 {window}", f"let {name} = tb - ta"]
+
+
+def crossings(setting, timing):
+    """Each VTC's crossing is the zero of its latch-input time difference. Untrimmed, it
+    is interpolated between the two reads; trimmed, it is taken from the one read and the
+    untrimmed slope, which the trim changes by a few percent of an offset already within
+    a few millivolts."""
     lines = []
     for slot, vtc in enumerate(converter.VTCS):
-        lines += [f"let v0 = {NOMINAL[vtc]} + x_{vtc} - {spread}", f"let v1 = {NOMINAL[vtc]} + x_{vtc} + {spread}",
-                  f"alterparam p_v{2 * slot} = $&v0", f"alterparam p_v{2 * slot + 1} = $&v1"]
-    return lines
-
-
-def crossings(setting, timing, label):
-    lines = ["setplot const"] + [f"let x_{vtc} = 0" for vtc in converter.VTCS]
-    lines += set_inputs(SPREAD[label]) + measure_round(setting, timing, SPREAD[label])
-    for vtc in converter.VTCS:
-        lines += [f"let offset = 1000*x_{vtc}", f"echo \"{label}_mv = $&offset\"",
-                  f"let gain = 1e9*g_{vtc}", f"echo \"# {vtc} {label} slope ps per mV at the input = $&gain\""]
+        lines += time_difference(setting, timing, vtc, 2 * slot, "dt0")
+        lines += time_difference(setting, timing, vtc, 2 * slot + 1, "dt1")
+        lines += time_difference(setting, timing, vtc, TRIMMED_FIRST + slot, "dtt")
+        lines += [f"let slope = (dt1 - dt0)/{2 * SPREAD}",
+                  f"let untrimmed = 1000*({-SPREAD} - dt0/slope)", "let trimmed = -1000*dtt/slope",
+                  "echo \"untrimmed_mv = $&untrimmed\"", "echo \"trimmed_mv = $&trimmed\"",
+                  "let gain = 1e9*slope", f"echo \"# {vtc} slope ps per mV at the input = $&gain\""]
     return lines
 
 
 def deck(setting, timing):
-    stop = timing.capture(5) + 0.1e-9
-    levels = converter.Controls().levels()
-    del levels["CALUP"], levels["CALDN"]
+    stop = timing.capture(COUNT - 1) + 0.1e-9
+    levels = converter.search_levels(COUNT, SEARCH_FIRST)
+    start, steps = converter.search_steps(setting, timing, SEARCH_FIRST)
+    steps[-1][1].append(READ_OPTIONS)
     saved = ["v(CAP)"]
     for vtc in converter.VTCS:
         saved += [f"v({node})" for node in latch_inputs(vtc)] + [f"v(F{converter.OWN_LATCH[vtc]})"]
     lines = [f"VTC offsets at {setting.corner}", *converter.includes(setting), *converter.supplies(setting.vdd),
-             *timing.clock(setting.vdd), ".param " + " ".join(f"p_v{n}=0" for n in range(6)),
-             *converter.controls(setting, levels, parametric=True), *converter.implant(setting, timing),
-             *converter.staircase([f"p_v{n}" for n in range(6)], timing), *converter.core_instance(),
-             *converter.logic_loads(), converter.OPTIONS, f".tran 100p {stop:.4e}", ".save " + " ".join(saved),
-             ".control"]
-
-    # UNTRIMMED
-    lines += crossings(setting, timing, "untrimmed")
-
-    # SEARCH
-    # The calibration holds the converter input at common mode.
-    lines += [f"alterparam p_v{n} = 0" for n in range(6)]
-    lines += converter.search_control(setting, timing)
-
-    # TRIMMED
-    lines += crossings(setting, timing, "trimmed")
-    lines += [".endc", ".end"]
+             *timing.clock(setting.vdd), *converter.trim_sources(setting, {vtc: 8 for vtc in converter.VTCS}),
+             *[line for pin, pin_levels in levels.items() for line in converter.schedule(setting, timing, pin, pin_levels)],
+             *converter.staircase(inputs(), timing), *converter.core_instance(), *converter.logic_loads(),
+             converter.OPTIONS, f".tran 100p {stop:.4e}",
+             ".save " + " ".join(saved), ".control", *converter.stepped(stop, start, steps),
+             *crossings(setting, timing),
+             "rusage totiter", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -90,6 +93,7 @@ def main():
             sum(line.startswith("trimmed_mv") for line in figures) != 3:
         raise ngspice.SimulationError("the deck did not print three untrimmed and three trimmed offsets")
     print("\n".join(figures))
+    print(f"conversions = {COUNT}")
     print(f"seconds = {seconds:.1f}")
 
 
