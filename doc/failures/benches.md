@@ -29,3 +29,25 @@ The first version of that rerun printed the solver's message in the bench's outp
 ## Ramp at 300 MS/s stopped on a missing FIRE
 
 At 300 MS/s and ss_cold FIRE never rose within a conversion's period, and the ramp bench stopped with an index error instead of printing its figures. The bench now counts such conversions (conversions_without_fire), leaves them out of alpha and the residue settling, and gives them a capture margin of minus two periods.
+
+## Every transient paid its own power-up
+
+The trim search ran one transient per bit, and the VTC offset bench one per read, each with its own power-up and warm-up conversion (about 1.75 conversions of cost). A sample of the offset bench took 11.4 min for 24 conversions, and the ramp's search 6 to 8 min for 12.
+
+Fix: the search and the offset reads live in one transient. The trim pins are DC sources that the search alters at `stop when time = T` after each bit, and CAL, SEARCH, CALUP and CALDN follow a schedule fixed before the run, changing in the track phase ahead of each conversion. The offset bench reads each VTC twice untrimmed (slope and offset), searches, and reads each trimmed crossing once at its nominal input with the untrimmed slope. The search alone now takes 4.4 min at tt and a sample of the offset bench 8.5 min, both with other runs sharing the machine.
+
+## Search decisions and the read-back disagree by a millivolt
+
+With the search and the reads in one transient at `reltol=5e-4`, mismatch sample 1 at tt ended with vtc_mid at code 11 (+3.7 mV after trim), where code 10 reads -2.6 mV. The search with every conversion at `reltol=1e-4` kept code 10 for vtc_mid but chose code 5 for vtc_lo (-3.6 mV), where code 6 reads +1.5 mV. So the search decisions differ from the read through the converter input by more than a millivolt at both tolerances, from the calibration path itself (implant, SEARCH half step) as well as from the simulator. A trim step is about 5.2 mV at the converter input.
+
+Not fixed. The search stays at `reltol=5e-4`, and only the trimmed reads run at `reltol=1e-4`, which costs 27% more when the whole search runs there as well. More picoseconds per millivolt at the latches (the gain boost and the C-DAC attenuation in the design review) shrink both errors.
+
+## VTC gain bench
+
+The bench's operating point converged only through gmin stepping. The bias node, a current source into the three mirror diodes, has no DC solution that Newton finds from zero. Every source of the bench now rises from 0 V over 0.2 ns, as in the converter benches.
+
+- One warm-up conversion was not enough. The shared bias node carries about 1 pF of mirror gates, the supply ramp leaves it near 0.84 V, and only 21 uA pulls it down, so it was still 8.5 mV above its periodic level at the second FIRE. The first measured conversion read vtc_lo 5.6 ps low. Two warm-up conversions fixed it. The converter benches power up the same way with one warm-up conversion, and whether their first conversion carries the same error was not checked.
+- A maximum step of 40 or 100 ps moved the gains by 3 to 7 % at `reltol=1e-4` and `5e-4`, so the bench keeps 20 ps.
+- At ss_cold the kickback left on the floating plates depends on the previous conversion, which moved the mid crossing by 0.27 mV. Each input is now read on the plates just before FIRE.
+
+The bench now runs eight measured conversions in one transient, two about each crossing and two for the trim step, in 63 to 82 s of ngspice time per corner against about 345 s before. The gains agree with the 22-step bench within 2.4% at tt, ff_cold and ss_hot, and with a `reltol=1e-4` run within 1.1% at tt.
