@@ -3,7 +3,8 @@ Design review
 
 The design review of the plan, held before design work, gave findings R1 to
 R13, and a second reading of the plan added four cases (R14 to R17). Findings
-R18 onward were met while the circuits were built. Each row names the test or
+R18 to R21 were met while the circuits were built, and R22 to R26 come from a
+review of the first transistor cut. Each row names the test or
 run that checks it. A status of *open* means the run exists and does not pass
 yet, and *pending* means the part it needs is not built. The figures behind
 each status are in the README's results table and in signoff/pending.
@@ -164,8 +165,7 @@ each status are in the README's results table and in signoff/pending.
      - serious
      - Unit switches sized for equal impedance at VRT, VCM and VRB.
      - cmp_offset at tt
-     - open: comparators 1 and 7 still sit at -13.5 and +18.5 mV at tt
-       without mismatch
+     - fixed with R26 at tt; comparator 1 open at ss_cold
    * - R20
      - The trim search decided its last bits on simulator error. With loose
        tolerances the latch-input time differences moved by up to 13 ps with
@@ -184,3 +184,47 @@ each status are in the README's results table and in signoff/pending.
        from 0 V over the first 0.2 ns.
      - ramp at ss_cold
      - fixed
+   * - R22
+     - At ss_cold FIRE rises 1.84 ns after sampling and CAP 2.63 ns after it,
+       but the fine stage needs about 1.75 ns after FIRE, so F is captured
+       before the latches decide.
+     - serious
+     - Give the fine stage more of the period: a later capture with C held,
+       the fine resets after it during track, a faster VTC.
+     - ramp at ss_cold and ss_hot, capture_margin at every corner, clkgen
+       bench
+     - open
+   * - R23
+     - The NMOS boost pair leaves subthreshold only in the last 80 mV before
+       the output trips, so it adds about 8% of gain and the planted
+       boost-pair fault cannot be caught.
+     - serious
+     - A cross-coupled pair that conducts through the whole ramp, sized for
+       about twice the gain, and a row of the gain with and without its tail.
+     - vtc_gain with and without the boost, tdi_interpolation
+     - open
+   * - R24
+     - dacctl does not latch U, so the comparators stay in evaluation until
+       after CAP and their inputs add about 61 fF each to the joined top
+       plates; alpha is 0.42.
+     - serious
+     - Latch U as well as D, reset the comparators at the deadline.
+     - dacctl alone, alpha printed by the ramp, vtc_offset
+     - open
+   * - R25
+     - Interpolator and latch mismatch of 0.19 LSB sigma per crossing fails
+       model_dnl with about 89% probability.
+     - serious
+     - More picoseconds per LSB (R23, R24), then size the interpolator units.
+     - tdi bench with mismatch at ff_cold, model_dnl
+     - open
+   * - R26
+     - The comparators' common-mode kick meets unequal switch paths, which
+       gives comparators 1 and 7 systematic offsets of -13.5 and +18.5 mV.
+     - serious
+     - Take the kick back at its source with a dummy channel on each input,
+       driven by CLKB (cmp failure notes). Wider VRT switches were tried and
+       not kept.
+     - cmp_block (kick_cm_mv), cmp_offset without mismatch at tt and ss_cold
+     - fixed at tt (-6.5 to +7.5 mV without mismatch); open at ss_cold,
+       where comparator 1 reads the edge of the bench's window

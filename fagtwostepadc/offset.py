@@ -35,6 +35,23 @@ def zero_crossing(inputs, outputs):
     return float(x[i] - y[i] * (x[i + 1] - x[i]) / (y[i + 1] - y[i]))
 
 
+def line_crossing(inputs, outputs):
+    """Input at which the straight line through two (input, output) points crosses zero.
+
+    A zero outside the pair is extrapolated. Two equal inputs or outputs give no
+    line and raise OffsetError.
+    """
+    x = np.asarray(inputs, dtype=float)
+    y = np.asarray(outputs, dtype=float)
+    if x.shape != (2,) or y.shape != (2,):
+        raise OffsetError(f"{x.size} inputs and {y.size} outputs, where two of each belong")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise OffsetError("the pair holds a non-finite value")
+    if x[0] == x[1] or y[0] == y[1]:
+        raise OffsetError(f"no line through ({x[0]:g}, {y[0]:g}) and ({x[1]:g}, {y[1]:g})")
+    return float(x[0] - y[0] * (x[1] - x[0]) / (y[1] - y[0]))
+
+
 def bisection_crossing(record, rising=True):
     """Crossing of a decision record [(input, decision), ...], as the middle of the final bracket.
 

@@ -1,6 +1,6 @@
 import pytest
 
-from fagtwostepadc.offset import OffsetError, bisection_crossing, zero_crossing
+from fagtwostepadc.offset import OffsetError, bisection_crossing, line_crossing, zero_crossing
 
 
 def test_crossing_between_two_points():
@@ -59,3 +59,21 @@ def test_bisection_records_that_bracket_nothing_fail():
         bisection_crossing([(0.1, 1), (0.05, 1)])
     with pytest.raises(OffsetError, match="empty"):
         bisection_crossing([])
+
+
+def test_line_crossing_inside_and_outside_the_pair():
+    assert line_crossing([-0.03, 0.03], [-90.0, 90.0]) == pytest.approx(0.0, abs=1e-15)
+    assert line_crossing([0.0, -0.016], [59.3, 3.1]) == pytest.approx(-0.016 - 3.1 * 0.016 / 56.2)
+    assert line_crossing([-0.03, 0.03], [30.0, 150.0]) == pytest.approx(-0.045)
+    assert line_crossing([0.03, -0.03], [150.0, 30.0]) == pytest.approx(-0.045)
+
+
+def test_line_crossing_needs_two_distinct_points():
+    with pytest.raises(OffsetError, match="no line"):
+        line_crossing([0.01, 0.01], [-1.0, 1.0])
+    with pytest.raises(OffsetError, match="no line"):
+        line_crossing([-0.01, 0.01], [2.0, 2.0])
+    with pytest.raises(OffsetError, match="two of each"):
+        line_crossing([-0.01, 0.0, 0.01], [-1.0, 0.0, 1.0])
+    with pytest.raises(OffsetError, match="non-finite"):
+        line_crossing([-0.01, 0.01], [float("nan"), 1.0])

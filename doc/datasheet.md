@@ -62,4 +62,4 @@ The three VTCs each have a 4-bit trim (TRIM_LO, TRIM_MID, TRIM_HI) with code 8 n
 4. Run a successive approximation from the most significant bit. Set the trial bit, convert, and read the VTC's own latch at the rising CAP (F0 for vtc_lo, F8 for vtc_mid, F16 for vtc_hi). Keep the bit when the latch reads 1. A single conversion per bit is enough without noise. With the budgeted noise of 0.3 LSB rms, each bit must be decided by a majority of at least 31 conversions.
 5. Lower SEARCH and CAL and keep the codes.
 
-The benches run this search at each corner before the ramp (`benches/converter.py`, search_control).
+The benches run this search at each corner before the ramp, in one transient that stops after each bit to set the next trial (`benches/converter.py`, search_steps).

@@ -31,3 +31,9 @@ The comparator decides 1 mV in 392 ps at tt, but in 676 ps at ss_hot against the
 The estimates add the mismatch sensitivity of each device pair, found by shifting one gate by 5 mV and bisecting again, and they came within 10% of the 20-sample runs.
 
 The ss_hot shortfall follows from the latch at 1.08 V, where Vtn and Vtp add up to about 0.9 V. clkgen places DL late enough for this comparator at every corner.
+
+## Common-mode kick at the start of evaluation
+
+The input channels form when the preamp tail rises, and the cmp_block bench read a common-mode kick of 168 mV on the input plates at tt (118 mV at ss_cold). Unequal switch paths behind the two plates of a segment turned it into offsets of -13.5 to +18.5 mV at tt and up to 24.5 mV at ss_cold in nominal runs of the offset bench. Wider VRT switches (1.7 times, for equal impedance) moved comparators 1 and 7 to -3.5 and +7.5 mV at tt but made comparator 2 worse at ss_cold (-20.5 mV).
+
+Fix: a PMOS dummy channel on each input with its source and drain on CLKB. It is inverted in reset and empties as CLKB falls, while the input channel fills. With 7 um by 0.35 um the kick fell to 36 mV at tt and 22 mV at ss_cold, and the decision time for 1 mV fell from 392 to 379 ps at tt and from 721 to 659 ps at ss_cold. The nominal offsets are now -3.5, -6.5, -2.5, -3.5, -2.5, -1.5 and +7.5 mV at tt, and at ss_cold -31.5 (the window edge, still open), +5.5, -2.5, +1.5, -2.5, +1.5 and +7.5 mV. The dummies add 10 fF to each input during evaluation and 31 fF in reset, which lowers alpha a little.
