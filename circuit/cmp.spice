@@ -10,13 +10,6 @@ XCKP CLKB CLK VDD VDD sg13_lv_pmos w=1.12u l=0.13u     ; reset edge is not criti
 XTA TA CLKB VDD VDD sg13_lv_pmos w=8u l=0.13u          ; keeps TA within 0.1 V of VDD
 XINP FP INP TA VDD sg13_lv_pmos w=10u l=0.35u          ; area and length set the 2.6 mV pair mismatch
 XINM FM INM TA VDD sg13_lv_pmos w=10u l=0.35u
-
-* KICK DUMMIES
-* The input channels form as TA rises and lift both plates of a segment by about 170 mV. The two
-* plates' switch paths differ, so part of that kick became offset. Each dummy channel is driven by
-* CLKB and gives its charge back as the input channel forms.
-XKDP CLKB INP CLKB VDD sg13_lv_pmos w=7u l=0.35u       ; cuts the kick to 36 mV at tt
-XKDM CLKB INM CLKB VDD sg13_lv_pmos w=7u l=0.35u
 XRFP FP CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u       ; holds FP at VSS in reset only
 XRFM FM CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 

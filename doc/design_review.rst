@@ -57,8 +57,8 @@ each status are in the README's results table and in signoff/pending.
      - The comparator budget was set at the gate; through a_seg it is 9 to
        10 mV at the input and a 20-sample run fails 25 mV.
      - serious
-     - Budget at the converter input; cmp_offset bisects Vd through the front
-       end and reads C[j].
+     - Budget at the converter input; cmp_offset moves Vd through the front
+       end and reads each comparator's latch at two placed inputs.
      - cmp_offset, 20 samples
      - met: 21.5 mV worst in 20 samples at tt
    * - R6
@@ -165,7 +165,7 @@ each status are in the README's results table and in signoff/pending.
      - serious
      - Unit switches sized for equal impedance at VRT, VCM and VRB.
      - cmp_offset at tt
-     - fixed with R26 at tt; comparator 1 open at ss_cold
+     - open (R26)
    * - R20
      - The trim search decided its last bits on simulator error. With loose
        tolerances the latch-input time differences moved by up to 13 ps with
@@ -222,9 +222,9 @@ each status are in the README's results table and in signoff/pending.
      - The comparators' common-mode kick meets unequal switch paths, which
        gives comparators 1 and 7 systematic offsets of -13.5 and +18.5 mV.
      - serious
-     - Take the kick back at its source with a dummy channel on each input,
-       driven by CLKB (cmp failure notes). Wider VRT switches were tried and
-       not kept.
+     - Remove the kick at its source. Dummy channels driven by CLKB halved
+       the systematic offsets but added mismatch, and wider VRT switches
+       helped only at tt; neither was kept (cmp failure notes).
      - cmp_block (kick_cm_mv), cmp_offset without mismatch at tt and ss_cold
-     - fixed at tt (-6.5 to +7.5 mV without mismatch); open at ss_cold,
-       where comparator 1 reads the edge of the bench's window
+     - open: -14.5 to +9.5 mV at tt and -30.3 to +21.8 mV at ss_cold without
+       mismatch

@@ -10,7 +10,7 @@ Fix: every transient starts with one warm-up conversion that is not read (conver
 
 The trim search gave 8, 8, 8 in one deck and 10, 5, 7 or 9, 5, 7 in another for the same circuit at tt, and the trimmed offsets of the second reached -19 mV. The two decks differed only in the breakpoints of their input sources. With `reltol=2e-3 trtol=20` the latch-input time differences of one conversion moved by up to 13 ps with the time grid, against 3 to 10 ps of signal in a search step, so decisions near the end of the search were numerical noise. One transient of the search also stopped early on a convergence failure, and the control loop ran on with stale measures.
 
-Fix: the fine-stage benches use `reltol=5e-4 trtol=7`, which stays within 4 ps of a `reltol=1e-4` run on the 17 crossings (about 0.2 LSB). The front-end offset bench and the power bench keep the looser setting, which does not move a coarse decision. Every transient of a search now checks that it reached its stop time, and the run fails if not.
+Fix: the fine-stage benches use `reltol=5e-4 trtol=7`, which stays within 4 ps of a `reltol=1e-4` run on the 17 crossings (about 0.2 LSB). The front-end offset bench and the power bench keep the looser setting (see the comparator offsets below for what it does to a latch). Every transient of a search now checks that it reached its stop time, and the run fails if not.
 
 ## Encoder co-simulation tripled the cost of a conversion
 
@@ -51,3 +51,9 @@ The bench's operating point converged only through gmin stepping. The bias node,
 - At ss_cold the kickback left on the floating plates depends on the previous conversion, which moved the mid crossing by 0.27 mV. Each input is now read on the plates just before FIRE.
 
 The bench now runs eight measured conversions in one transient, two about each crossing and two for the trim step, in 63 to 82 s of ngspice time per corner against about 345 s before. The gains agree with the 22-step bench within 2.4% at tt, ff_cold and ss_hot, and with a `reltol=1e-4` run within 1.1% at tt.
+
+## Comparator offsets set by the solver's steps
+
+At `reltol=2e-3 trtol=20` the solver crossed each latch regeneration in two or three steps, so the bisection read comparator 7 at +18.5 mV without mismatch, where the same bisection at `reltol=5e-4 trtol=7` reads +9.5 mV, and on mismatch samples comparator 7 was off by -7 to +11 mV. The same coarse steps through the comparator reset left the latch's NP and NM 8 mV apart instead of 1.5 mV, which moved each next threshold by about 1.3 mV. At ss_cold the first conversion after the warm-up left comparator 1's latch 0.28 V away from where it sat one conversion later.
+
+Fix: the offset bench forces breakpoints every 50 ps through each evaluation it reads and every 100 ps through each reset, starts with a lead conversion that is not read, and reads the latch difference (XP - XM) of two conversions per comparator, the second placed at the estimate from the first. It agrees with the fine-tolerance bisection within 1.5 mV on three mismatch samples and without mismatch, at 16 conversions and about 1.6 core-minutes per sample against 52 conversion-equivalents and 6.4 core-minutes. `.option klu` stopped this bench on a singular matrix and is not used.

@@ -22,7 +22,7 @@ Fix: 80 um shared switches and 8 um join switches. The residue is within 0.08 LS
 
 The comparators' preamps lift both plates of a segment by about 100 mV when they start. That common-mode kick flows through the bottom-plate switches, and a plate whose units sit on a weaker path (the two series VCM switches, or a narrow VRB switch) lags the other one. The nominal cmp_offset run at tt read +31.5, +16.5, -5.5, 0.5, 12.5, -9.5 and 7.5 mV for comparators 1 to 7, exactly in the order of the path mismatch of their threshold patterns.
 
-Fix: unit switches sized for equal impedance at tt (3 um to VRT, 3 um to VRB, two 5 um in series to VCM) and shared switches of 80, 40 and 80 um. The nominal run at tt then read -13.5, -10.5, -2.5, -2.5, 0.5, 4.5 and 18.5 mV, and at ss_cold -31.5 (the edge of the bench's window), -15.5, -2.5, -1.5, 1.5, 10.5 and 24.5 mV, so the balance was far from enough. The kick is now taken back at its source in the comparator (cmp failure notes), and VRT switches 1.7 times wider, the other fix weighed, were not kept.
+Fix: unit switches sized for equal impedance at tt (3 um to VRT, 3 um to VRB, two 5 um in series to VCM) and shared switches of 80, 40 and 80 um. The bisection bench at the loose tolerance then read -13.5, -10.5, -2.5, -2.5, 0.5, 4.5 and 18.5 mV without mismatch at tt, part of which was the solver's steps through the latch (benches failure notes). At the fine tolerance comparators 1 and 7 read -14.5 and +9.5 mV at tt and -30.3 and +21.8 mV at ss_cold, so the balance was far from enough. The kick must be removed at its source in the comparator, which is still open (cmp failure notes).
 
 ## Residue memory at ss_hot
 

@@ -34,6 +34,8 @@ The ss_hot shortfall follows from the latch at 1.08 V, where Vtn and Vtp add up 
 
 ## Common-mode kick at the start of evaluation
 
-The input channels form when the preamp tail rises, and the cmp_block bench read a common-mode kick of 168 mV on the input plates at tt (118 mV at ss_cold). Unequal switch paths behind the two plates of a segment turned it into offsets of -13.5 to +18.5 mV at tt and up to 24.5 mV at ss_cold in nominal runs of the offset bench. Wider VRT switches (1.7 times, for equal impedance) moved comparators 1 and 7 to -3.5 and +7.5 mV at tt but made comparator 2 worse at ss_cold (-20.5 mV).
+The input channels form when the preamp tail rises, and the cmp_block bench read a common-mode kick of 168 mV on the input plates at tt (118 mV at ss_cold). Unequal switch paths behind the two plates of a segment turn part of it into offset. Without mismatch, the offset bench at the fine tolerance read comparators 1 to 7 at -14.5, -9.5, -1.5, -1.5, +2.5, +6.5 and +9.5 mV at tt, and at -30.3, -18.3, -4.3, -0.6, +5.2, +12.7 and +21.8 mV at ss_cold. Wider VRT switches (1.7 times, for equal impedance) were tried with the old bisection bench and made comparator 2 worse at ss_cold, so they were not kept.
 
-Fix: a PMOS dummy channel on each input with its source and drain on CLKB. It is inverted in reset and empties as CLKB falls, while the input channel fills. With 7 um by 0.35 um the kick fell to 36 mV at tt and 22 mV at ss_cold, and the decision time for 1 mV fell from 392 to 379 ps at tt and from 721 to 659 ps at ss_cold. The nominal offsets are now -3.5, -6.5, -2.5, -3.5, -2.5, -1.5 and +7.5 mV at tt, and at ss_cold -31.5 (the window edge, still open), +5.5, -2.5, +1.5, -2.5, +1.5 and +7.5 mV. The dummies add 10 fF to each input during evaluation and 31 fF in reset, which lowers alpha a little.
+Tried: a PMOS dummy channel on each input with its source and drain on CLKB, inverted in reset and emptied as CLKB falls, while the input channel fills. With 7 um by 0.35 um the kick fell to 36 mV at tt and 22 mV at ss_cold, and the decision time for 1 mV fell from 392 to 379 ps at tt and from 721 to 659 ps at ss_cold. Without mismatch the offsets fell to -6.7, -4.4, -0.5, -0.5, +1.2, +1.9 and +4.1 mV at tt and to -19.9, -14.0, -4.0, -0.6, +1.1, +5.4 and +9.5 mV at ss_cold. But the 20-sample run at tt spread by 8.4 mV rms about those values and reached +26.7 mV (comparator 7), beyond the 25 mV limit, because each dummy's own threshold mismatch returns an unequal charge. The dummies also added 10 fF to each input in evaluation, and alpha fell from 0.42 to 0.395.
+
+Not kept. The kick must shrink rather than be cancelled by another mismatched device (a smaller or precharged tail node, design review R26).
