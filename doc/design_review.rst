@@ -193,7 +193,8 @@ each status are in the README's results table and in signoff/pending.
        the fine resets after it during track, a faster VTC.
      - ramp at ss_cold and ss_hot, capture_margin at every corner, clkgen
        bench
-     - open
+     - open: a later CAP with C latched was simulated on a 16-sample list
+       and is not in the circuit yet (timing failure notes)
    * - R23
      - The NMOS boost pair leaves subthreshold only in the last 80 mV before
        the output trips, so it adds about 8% of gain and the planted

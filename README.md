@@ -2,7 +2,7 @@
 
 fagtwostepadc is a 6-bit, 200 MS/s two-step flash ADC channel for the I or Q baseband of a wideband receiver, on IHP SG13G2 with sg13_lv devices at 1.08 to 1.32 V and -40 to 85 C. A bottom-plate sampled C-DAC serves both steps. Seven StrongARM comparators set a 3-bit coarse code, the C-DAC subtracts it, and three reference-embedded, gain-boosted voltage-to-time converters (VTCs) with eight-fold time interpolation resolve the residue into 17 first-arrival latch decisions. A small SystemVerilog encoder turns the 7 + 17 thermometer bits into the output code one CAP cycle later.
 
-The whole converter exists as first-cut transistor schematics with estimated wire loads. Nothing is drawn yet, and the real-number model, the calibration sequencer and the logic flow are not built. What is open is listed in `signoff/pending`, which CI prints.
+The whole converter exists as first-cut transistor schematics with estimated wire loads. Nothing is drawn yet, and the real-number model, the calibration sequencer and the logic flow are not built. Two configurations judge it: `signoff/fagtwostepadc.toml` holds the converter's rows, and `signoff/vtc.toml` the three VTCs alone, which will be judged on their extracted layouts once they are drawn. What is open is listed in `signoff/pending`, which CI prints.
 
 ```
  INP ─┬─ bootstrap x2 ── sampling switches ─┐   ┌───────────────────────────┐
@@ -60,7 +60,7 @@ make          # the whole converter on a 128-sample ramp at tt (about 1 to 1.5 h
 make test     # pytest, the encoder's Icarus bench, and signoff run on every configuration
 ```
 
-`make test` is what `.ci/run` calls after installing the Python packages. A whole `signoff run` takes about two hours on eight cores (see Simulation cost). The longer sweeps are Make targets: `corners`, `ramp300`, `mismatch`, `blocks` and `power`.
+`make test` is what `.ci/run` calls after installing the Python packages. It runs every configuration even when one fails, prints the wall and CPU time of each `signoff run`, and ends with the core-minutes of every bench (`make cost` prints them again from the last runs). The longer sweeps are Make targets: `corners`, `ramp300`, `mismatch`, `blocks` and `power`.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Every row that fails today stands in `signoff/pending` with its reason, so a run is expected to end in `SIGNOFF OPEN`. The CI run of 2026-12-20 ended in `SIGNOFF FAIL` on the comparator offset bench's printed note alone (note (a) under Results). The note has been changed since, and the row was run again alone, not the whole CI.
 

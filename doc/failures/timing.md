@@ -7,3 +7,16 @@ At ss_cold FIRE rises 1.88 ns after the sampling edge, and the VTC outputs cross
 The front end takes 0.5 ns more than the timing plan allows at the slow corners (comparator decision 0.68 to 0.72 ns against 0.6 ns, see the cmp_block bench), and the VTCs discharge their output nodes with 7 uA each, which at ss_cold and 1.08 V takes about twice the 0.55 ns planned at tt.
 
 Not fixed yet. The two levers are a shorter front end (comparator and dacctl delay, join) and a larger VTC tail current, which trades VTC gain (12 ps/mV at ss_cold against the 1.0 ps/mV floor) for speed. The ramp and capture-margin rows stay open at ss_cold and ss_hot until then.
+
+## A later capture, simulated and not yet taken in
+
+We simulated the lever of design review R22 in a copy of the design: CAP from an RC tap 0.86 ns (ff_cold) to 1.59 ns (ss_cold) after the CLK rising edge, FIRE held over that edge until CAP, and C[1:7] held by a kit latch (sg13g2_dllrq_1) in each dacctl, closed by the old CAP driver before the comparator reset clears U. On a 16-sample list across the full scale (trims 8, 8, 8) the capture margin became positive at every corner (1.24 ns at tt, 0.52 ns at ss_cold, 0.74 ns at ss_hot, 1.53 ns at ff_cold), the codes stayed exact at tt and ff_cold, and at ss_cold and ss_hot the errors fell from up to 14 LSB to 0 or 1 LSB except on the first two samples. The trim search at ss_cold then read real decisions (5, 8, 11). Power rose by 0.1 mW at tt, because the VTC tails run 0.9 ns longer, and ngspice took 4 to 15% more iterations per conversion.
+
+What it leaves open:
+
+- The first one or two samples of a list at the slow corners read 2 to 6 LSB wrong, with or without the change, and one input given three times at ss_cold read codes 6, 1, 1. One warm-up conversion is not enough there.
+- The residue still moves by 19 to 38 LSB in the 100 ps before FIRE at ss_hot and ss_cold, and alpha reads 0.11 to 0.23.
+- The lagging edges of vtc_lo and vtc_hi trip up to 3.12 ns after sampling at ss_cold, after the comparator reset starts and 40 ps before the top-plate reset.
+- CAP and the end of FIRE are RC taps that do not scale with the period, so at 300 MS/s FIRE would end after the next sampling edge at ss_cold.
+
+It was not taken in with this change because the 128-sample ramp at tt, which function_typical needs, was not run on it.
