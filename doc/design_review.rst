@@ -35,7 +35,7 @@ each status are in the README's results table and in signoff/pending.
      - Trim figures referred to the converter input, about 6 mV steps over
        -8 to +7 steps, SEARCH adds half a step while the search runs.
      - vtc_offset (untrimmed, trimmed, codes), vtc_gain (trim step)
-     - open: 2 of 51 trimmed offsets above 4.7 mV at tt
+     - open: 3 of 60 trimmed offsets above 4.7 mV at tt (worst 5.52 mV)
    * - R3
      - With INP taken from the P-side plate, vtc_lo's crossing lands at
        +8 LSB.
@@ -60,7 +60,7 @@ each status are in the README's results table and in signoff/pending.
      - Budget at the converter input; cmp_offset moves Vd through the front
        end and reads each comparator's latch at two placed inputs.
      - cmp_offset, 20 samples
-     - met: 21.5 mV worst in 20 samples at tt
+     - met: 23.1 mV worst in 20 samples at tt
    * - R6
      - A comparator with zero input resolves late and the VTCs fire on a
        half-switched DAC.
@@ -98,8 +98,10 @@ each status are in the README's results table and in signoff/pending.
      - serious
      - Cost as a design target: searches on a slice, weighted inverters as
        one device, cost per conversion recorded.
-     - ramp prints seconds per conversion; CI wall time in the README
-     - open: about 6 times the ramp target, see README
+     - ramp prints seconds per conversion; CI wall time and core-minutes
+       per bench in the README
+     - open: the CI run takes 80 min and 624 core-minutes; a ramp costs about
+       52 core-minutes and a vtc_offset sample 9 (README)
    * - R11
      - The planted fault on vtc_lo's calibration units cannot be built and
        would not move DNL past 0.7 LSB.

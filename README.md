@@ -18,18 +18,18 @@ The whole converter exists as first-cut transistor schematics with estimated wir
 
 ## Results
 
-All figures below are from schematics (transistors with estimated wire loads), made by `.ci/run` on a fresh clone on 2026-12-20, which runs `signoff run signoff/fagtwostepadc.toml` whole, unless a note names another run. Limits marked *own* are rows of the project's configuration, not of the specification.
+All figures below are from schematics (transistors with estimated wire loads), made by `.ci/run` on a fresh clone on 2026-12-21 with an empty HOME, which runs `signoff run` whole on both configurations, unless a note names another run. Limits marked *own* are rows of the project's configuration, not of the specification.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | function_typical: missing codes, 128-sample ramp | 0 | 0 | | | | met |
 | ramp_every_corner: worst code error | 1 LSB | 1 | 15 | 15 | 1 | open |
-| vtc_gain: least of the three VTCs | >= 1.0 ps/mV | 4.54 | 10.85 | 6.06 | 3.75 | met |
-| comparator_offset: worst of 7 x 20 samples | ±25 mV | 21.5 (a) | | | | met |
-| vtc_offset_trimmed: worst of 3 x 20 samples | ±4.7 mV | 5.03 (b) | | | | open |
+| vtc_gain: least of the three VTCs | >= 1.0 ps/mV | 4.53 | 10.90 | 6.07 | 3.73 | met (schematic) |
+| comparator_offset: worst of 7 x 20 samples | ±25 mV | -23.1 (a) | | | | met |
+| vtc_offset_trimmed: worst of 3 x 20 samples | ±4.7 mV | 5.52 (b) | | | | open |
 | power, with the logic estimate | <= 2.5 mW | 2.95 | | | | open |
 | model_dnl, model_agreement, logic and flow rows | | | | | | not built |
-| *own* threshold_samples: worst code error | 1 LSB | 1 (c) | | | | met |
+| *own* threshold_samples: worst code error | 1 LSB | 1 | | | | met |
 | *own* residue_settling: movement in the 100 ps before FIRE | 0.1 LSB | 6.6 | 28.4 | 26.9 | 0.54 | open |
 | *own* capture_margin: last fine decision to CAP | >= 0 ns | 0.25 | -7.36 | -0.41 | 0.76 | open |
 | *own* srlatch_first_arrival: wrong decisions at 1 ps | 0 | 0 | 0 | 0 | 0 | met |
@@ -39,17 +39,16 @@ All figures below are from schematics (transistors with estimated wire loads), m
 | *own* bootstrap_gate: gate shortfall over 0.18 to 0.52 V | 5 % | 3.78 | 4.20 | 4.25 | 3.44 | met |
 | *own* cmp_decision: 1 mV at the comparator | 600 ps | 392 | 721 | 676 | 243 | open |
 | *own* clkgen_track: track phase | >= 2.0 ns | 2.13 | 1.98 | 2.03 | 2.20 | open |
-| ramp_300msps (stretch), worst code error | 1 LSB | 13 | 33 (d) | 30 | 1 | stretch |
+| ramp_300msps (stretch), worst code error | 1 LSB | 13 | 33 | 30 | 1 | stretch |
 
 Notes on the table:
 
-- (a) Five of the twenty samples stop on a convergence failure at the loose tolerance, and the bench runs them again at the fine one (doc/failures/benches.md). In the CI run signoff voided three of them, because the bench's note of the rerun quoted the solver's message. The note no longer quotes it, and `signoff sim signoff/fagtwostepadc.toml cmp_offset --samples 20` with the changed bench then read all twenty samples and met the row, with the figure shown. Comparators 1 and 7 carry about -14 and +15 mV of the worst case as a systematic offset (R19 in the design review).
-- (b) Two of the 60 trimmed offsets exceed 4.7 mV. The untrimmed offsets spread with a standard deviation of 8.8 mV and reach 20.8 mV.
-- (c) The threshold case runs the encoder inside the converter's transient. Comparator 5 at exactly +75 mV is forced down by the deadline, and the fine stage gives code 40 from k = 4 and m = 13.
-- (d) At 300 MS/s and ss_cold FIRE never rose within a period, and the bench stopped on it. The figure comes from the bench's analysis, since changed to count such conversions, run again on the CI run's recorded waveforms.
+- (a) The bench reads each comparator's latch at two inputs placed about its threshold, on forced time points (doc/failures/benches.md). It agrees with a bisection at the fine tolerance within 1.5 mV, where the earlier bisection at the loose tolerance was off by up to 11 mV on comparator 7. Comparators 1 and 7 carry -15.3 and +10.0 mV of mean offset over the 20 samples, and the spread is 4.5 to 7.1 mV rms per comparator (design review R19, R26).
+- (b) Three of the 60 trimmed offsets exceed 4.7 mV (5.52, 5.43 and 4.88 mV). The untrimmed offsets spread with a standard deviation of 9.0 mV and reach 21.3 mV, and the trim codes run from 5 to 12.
+- vtc_gain is met on the schematics in both configurations. In `signoff/vtc.toml` the row stays open until the VTCs are drawn and extracted.
 - At ss_cold and ss_hot the trim search reads 0 from every latch, because the fine stage has not decided at CAP, and returns code 0 for all three VTCs (doc/failures/timing.md).
 
-Offsets are referred to the differential input. A VTC offset at the converter input is about 2.4 times its value at the VTC input, because the C-DAC passes the residue with alpha = 0.42.
+Offsets are referred to the differential input. A VTC offset at the converter input is about 2.4 times its value at the VTC input, because the C-DAC passes the residue with alpha = 0.43 at tt.
 
 ## Getting started
 
@@ -62,7 +61,7 @@ make test     # pytest, the encoder's Icarus bench, and signoff run on every con
 
 `make test` is what `.ci/run` calls after installing the Python packages. It runs every configuration even when one fails, prints the wall and CPU time of each `signoff run`, and ends with the core-minutes of every bench (`make cost` prints them again from the last runs). The longer sweeps are Make targets: `corners`, `ramp300`, `mismatch`, `blocks` and `power`.
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Every row that fails today stands in `signoff/pending` with its reason, so a run is expected to end in `SIGNOFF OPEN`. The CI run of 2026-12-20 ended in `SIGNOFF FAIL` on the comparator offset bench's printed note alone (note (a) under Results). The note has been changed since, and the row was run again alone, not the whole CI.
+Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Every row that fails today stands in `signoff/pending` with its reason, so a run is expected to end in `SIGNOFF OPEN`, as both configurations did in the CI run of 2026-12-21.
 
 ## Interface
 
@@ -95,18 +94,23 @@ Each design failure met so far has a short note in `doc/failures/`. The design r
 
 ## Simulation cost
 
-The figures are ngspice seconds on one thread, with eight runs sharing the machine, from the CI run of 2026-12-20.
+The CI run of 2026-12-21 on a fresh clone took 4,824 s (80 min) on eight cores, and its two `signoff run`s used 615 and 3.4 core-minutes of CPU (user and system time). The table gives each bench's share, from `scripts/cost.py` (the time from each run's start to its log, one ngspice thread per run, with eight runs sharing the machine).
 
-| Run | Conversions | Time |
-|---|---|---|
-| ramp, converter transient at tt | 129 | 20.0 s per conversion, 43 min |
-| ramp, trim search at tt | 4 transients of 3 | 6 min |
-| ramp, encoder on the recorded decisions | 129 | 6 s |
-| vtc_offset, one mismatch sample | 30 | 11.4 min |
-| cmp_offset, one mismatch sample (front end alone) | 42 | 3.2 min, 10 min when rerun at the fine tolerance |
-| power at tt | 33 | 4.4 min |
+| Bench | Runs | Core-minutes | Longest run, min |
+|---|---|---|---|
+| ramp (search and 129 conversions) | 4 | 208.0 | 58.6 |
+| vtc_offset | 20 | 181.9 | 9.7 |
+| ramp300 | 4 | 170.7 | 50.8 |
+| cmp_offset | 20 | 29.6 | 1.7 |
+| tdi | 4 | 12.9 | 3.6 |
+| thresholds | 1 | 6.1 | 6.1 |
+| vtc_gain, converter configuration | 4 | 5.3 | 1.5 |
+| power | 1 | 4.4 | 4.4 |
+| clkgen, cmp_block, bootstrap, srlatch | 16 | 1.7 | 0.3 |
+| vtc_gain, VTC configuration | 4 | 3.4 | 0.9 |
+| all | | 624.1 | |
 
-This is about four times the target of 12 core-minutes for a ramp and eleven times the target of one core-minute for a mismatch sample. The fine stage needs `reltol=5e-4` to hold its crossings within 4 ps (doc/failures/benches.md), which costs 2.3 times the iterations of a loose setting. The CI run on a fresh clone took 1 h 59 min on eight cores, 6946 s of it in `signoff run`.
+A conversion of the whole converter costs 19 to 24 s under this load at `reltol=5e-4` (the ramp bench prints it), and the trim search 3.4 to 5.9 min. The search and every offset read share one transient with a single power-up, the offset bench reads each trimmed crossing once at `reltol=1e-4`, and the comparator bench needs 16 conversions of the front end (doc/failures/benches.md). A vtc_offset sample still costs 7.4 to 9.7 min against a target of 5, because its 21 conversions include the 12 of the search.
 
 ## Layout of the repository
 

@@ -37,11 +37,11 @@ At ss_cold and ss_hot the VTCs need 1.1 to 1.3 ns after FIRE, so the fine decisi
 
 ![128-sample ramp at tt](ramp_tt.png)
 
-The plot is the ramp bench at tt in the CI run of 2026-12-20, with trim codes 9, 8 and 7 from its own search (schematic). All 64 codes appear, and 15 of the 128 samples read one code high, all at inputs three quarters of an LSB above a code edge. The code edges there sit more than a quarter LSB low, inside the 1 LSB limit. At ff_cold the same bench gives no missing code and the same worst error of 1 LSB. The slow corners do not convert yet (see Conversion timing).
+The plot is the ramp bench at tt in the CI run of 2026-12-21, with trim codes 9, 8 and 7 from its own search (schematic). All 64 codes appear, and 15 of the 128 samples read one code high, all at inputs three quarters of an LSB above a code edge. The code edges there sit more than a quarter LSB low, inside the 1 LSB limit. At ff_cold the same bench gives no missing code and the same worst error of 1 LSB. The slow corners do not convert yet (see Conversion timing).
 
 ## Power
 
-Power at tt, 200 MS/s, on a full-scale sine over 32 conversions, from the power bench in the CI run of 2026-12-20 (schematic):
+Power at tt, 200 MS/s, on a full-scale sine over 32 conversions, from the power bench in the CI run of 2026-12-21 (schematic):
 
 | Supply | Power | Unit |
 |---|---|---|
