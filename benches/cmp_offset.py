@@ -17,7 +17,7 @@ LATE_STEP = 1.40e-9                 # after the spacer's sampling edge
 RECORD = "latch.txt"
 
 # CONVERSIONS
-# 0 lead, 1 to 7 first round at the nominal thresholds, 8 spacer, 9 to 15 second round
+# 0 unread, 1 to 7 first round at the nominal thresholds, 8 spacer, 9 to 15 second round
 FIRST = range(1, 8)
 SECOND = range(9, 16)
 COUNT = 16
@@ -28,12 +28,12 @@ def latch_nodes(j):
 
 
 def fixed_inputs():
-    """Differential inputs of the lead, the first round and the spacer.
+    """Differential inputs of the unread first conversion, the first round and the spacer.
 
     At ss_cold the first conversion after the warm-up left comparator 1's latch
     difference 0.28 V above the one read a conversion later, so no comparator is
     read in it. A comparator's previous decision moves its threshold through the
-    charge it leaves in the latch, so the lead and the spacer lie below the first
+    charge it leaves in the latch, so the unread first conversion and the spacer lie below the first
     threshold and every read comparator comes from a decision down."""
     first = converter.THRESHOLDS[0]
     return [first + LEAD] + list(converter.THRESHOLDS) + [first + SPACER]
