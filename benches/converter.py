@@ -232,14 +232,6 @@ def run(setting, name, text, minutes=30):
     return log, time.time() - start
 
 
-def transient(stop):
-    """Control lines for one more transient of a search. ngspice ends a transient that
-    fails to converge early and runs on with the stale measures, so the run is voided
-    unless it reached its stop time."""
-    return ["reset", f"tran 100p {stop:.4e}", "let reached = time[length(time) - 1]",
-            f"if reached < {stop * 0.999:.4e}", "  echo \"error: the transient stopped at $&reached s\"", "end"]
-
-
 # TRIM SEARCH
 
 def search_plan(first, vtcs=VTCS):
