@@ -234,6 +234,15 @@ def run(setting, name, text, minutes=30):
 
 # TRIM SEARCH
 
+def search_sources(setting, timing, count, first, vtcs=VTCS):
+    """Trim sources at code 8 and the scheduled CAL, SEARCH, CALUP and CALDN of a
+    transient of count conversions whose search starts at conversion first."""
+    lines = trim_sources(setting, {vtc: 8 for vtc in VTCS})
+    for pin, levels in search_levels(count, first, vtcs).items():
+        lines += schedule(setting, timing, pin, levels)
+    return lines
+
+
 def search_plan(first, vtcs=VTCS):
     """Conversion index of each (bit, VTC) step of the successive approximation, which
     starts at conversion first and takes one conversion per VTC and bit."""
@@ -295,12 +304,9 @@ def stepped(stop, start, steps):
 def search_deck(setting, timing, vtcs=VTCS):
     count = 4 * len(vtcs)
     stop = timing.capture(count - 1) + 0.7e-9
-    levels = search_levels(count, 0, vtcs)
     start, steps = search_steps(setting, timing, 0, vtcs)
     lines = [f"trim search at {setting.corner}", *includes(setting), *supplies(setting.vdd),
-             *timing.clock(setting.vdd), *trim_sources(setting, {vtc: 8 for vtc in VTCS}),
-             *[line for pin, pin_levels in levels.items() for line in schedule(setting, timing, pin, pin_levels)],
-             *staircase([0.0], timing), *core_instance(), *logic_loads(),
+             *timing.clock(setting.vdd), *search_sources(setting, timing, count, 0, vtcs), *staircase([0.0], timing), *core_instance(), *logic_loads(),
              OPTIONS, f".tran 100p {stop:.4e}", ".save v(CAP) " + " ".join(f"v(F{OWN_LATCH[v]})" for v in vtcs),
              ".control", *stepped(stop, start, steps), ".endc", ".end"]
     return "\n".join(lines) + "\n"

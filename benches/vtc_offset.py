@@ -66,15 +66,13 @@ def crossings(setting, timing):
 
 def deck(setting, timing):
     stop = timing.capture(COUNT - 1) + 0.1e-9
-    levels = converter.search_levels(COUNT, SEARCH_FIRST)
     start, steps = converter.search_steps(setting, timing, SEARCH_FIRST)
     steps[-1][1].append(READ_OPTIONS)
     saved = ["v(CAP)"]
     for vtc in converter.VTCS:
         saved += [f"v({node})" for node in latch_inputs(vtc)] + [f"v(F{converter.OWN_LATCH[vtc]})"]
     lines = [f"VTC offsets at {setting.corner}", *converter.includes(setting), *converter.supplies(setting.vdd),
-             *timing.clock(setting.vdd), *converter.trim_sources(setting, {vtc: 8 for vtc in converter.VTCS}),
-             *[line for pin, pin_levels in levels.items() for line in converter.schedule(setting, timing, pin, pin_levels)],
+             *timing.clock(setting.vdd), *converter.search_sources(setting, timing, COUNT, SEARCH_FIRST),
              *converter.staircase(inputs(), timing), *converter.core_instance(), *converter.logic_loads(),
              converter.OPTIONS, f".tran 100p {stop:.4e}",
              ".save " + " ".join(saved), ".control", *converter.stepped(stop, start, steps),
