@@ -11,7 +11,7 @@ VCAL cal 0 PWL(0 0 11n 0 11.05n {vdd})
 VCM vcmsrc 0 0.35
 RCM vcmsrc vcm 50
 
-XDUT vdd 0 clk cal calb tpr smp smpb join rst cmpclk dl dl4 fire cap clkgen
+XDUT vdd 0 clk cal calb tpr smp smpb join rst cmpclk dl dl4 fire hold cap clkgen
 
 * LOADS
 * Switch gates are real devices, merged where they share gate and terminals.
@@ -35,11 +35,12 @@ CCALB calb 0 8f
 CDL dl 0 35f                   ; six dacctl deadline inputs
 CDL4 dl4 0 6f
 CFIRE fire 0 30f               ; three VTCs
+CHOLD hold 0 25f               ; seven coarse latches and wire
 CCAP cap 0 10f                 ; capture clock of the logic
 
 .option method=gear reltol=1e-4
 .tran 2p 16n
-.save v(clk) v(tpr) v(smp) v(smpb) v(join) v(rst) v(cmpclk) v(calb) v(dl) v(dl4) v(fire) v(cap) i(VDD)
+.save v(clk) v(tpr) v(smp) v(smpb) v(join) v(rst) v(cmpclk) v(calb) v(dl) v(dl4) v(fire) v(hold) v(cap) i(VDD)
 
 * EDGES OF THE SECOND CONVERSION, t0 = CLK falling edge
 .meas tran t0 when v(clk)='vdd/2' fall=2
@@ -53,6 +54,7 @@ CCAP cap 0 10f                 ; capture clock of the logic
 .meas tran tjoin when v(join)='vdd/2' rise=2
 .meas tran tfire when v(fire)='vdd/2' rise=2
 .meas tran tcap when v(cap)='vdd/2' rise=3
+.meas tran thold when v(hold)='vdd/2' rise=3
 .meas tran tcmpr when v(cmpclk)='vdd/2' fall=3
 .meas tran tdlr when v(dl)='vdd/2' fall=3
 .meas tran tfirer when v(fire)='vdd/2' fall=3
@@ -70,8 +72,8 @@ CCAP cap 0 10f                 ; capture clock of the logic
 .meas tran join_ns param='(tjoin-t0)*1e9'
 .meas tran fire_ns param='(tfire-t0)*1e9'
 .meas tran cap_ps param='(tcap-tr)*1e12'
-.meas tran reset_after_cap_ns param='(min(tcmpr, min(tdlr, tfirer))-tcap)*1e9'
-.meas tran reset_spread_ps param='(max(tcmpr, max(tdlr, tfirer))-min(tcmpr, min(tdlr, tfirer)))*1e12'
+.meas tran hold_before_reset_ps param='(min(tcmpr, tdlr)-thold)*1e12'
+.meas tran fire_after_cap_ps param='(tfirer-tcap)*1e12'
 .meas tran rst_before_smp_ps param='(tsmpr-trstr)*1e12'
 .meas tran track_ns param='(ttpr3-max(ttprr, tsmpr))*1e9'
 .meas tran ivdd avg i(VDD) from=5n to=10n

@@ -65,6 +65,10 @@ class Timing:
 
     rate: float = 200e6
     edge: float = 50e-12
+    # CAP is a tap in clkgen, 0.9 ns (ff_cold) to 1.6 ns (ss_cold) after the CLK rising
+    # edge in the clkgen bench. Stops and windows that must follow it use this bound; reads
+    # of C and F use the recorded CAP edges.
+    capture_delay: float = 1.8e-9
 
     @property
     def period(self):
@@ -77,8 +81,13 @@ class Timing:
     def sampling(self, n):
         return self.first_fall + n * self.period
 
-    def capture(self, n):
+    def track(self, n):
+        """CLK rising edge that ends conversion n."""
         return self.sampling(n) + self.period / 2
+
+    def capture(self, n):
+        """Latest CAP of conversion n at any corner."""
+        return self.track(n) + self.capture_delay
 
     def clock(self, vdd):
         high = self.period / 2 - self.edge
@@ -155,13 +164,12 @@ def controls(setting, levels):
 
 
 def schedule(setting, timing, pin, levels):
-    """A control pin that holds levels[n] through conversion n. Each change is made in the
-    track phase ahead of its conversion, 0.5 ns after the previous capture edge, when the
-    calibration unit switches are held open."""
+    """A control pin that holds levels[n] through conversion n. Each change is made 0.5 ns
+    after the CLK rising edge that ends the previous conversion, as its track phase starts."""
     points = [(0.0, 0), (POWER_UP, levels[0])]
     for n in range(1, len(levels)):
         if levels[n] != levels[n - 1]:
-            change = timing.capture(n - 1) + 0.5e-9
+            change = timing.track(n - 1) + 0.5e-9
             points += [(change, levels[n - 1]), (change + 50e-12, levels[n])]
     pwl = " ".join(f"{t:.5e} {setting.vdd * level:g}" for t, level in points)
     return [f"V{pin}S {pin}S 0 PWL({pwl})", f"R{pin} {pin}S {pin} 1k"]
@@ -281,7 +289,7 @@ def search_steps(setting, timing, first, vtcs=VTCS):
             if bit:
                 lines.append(f"alter v{TRIM_PINS[vtc].lower()}{bit - 1}s dc = {setting.vdd}")
         last = max(plan[(bit, vtc)] for vtc in vtcs)
-        steps.append((timing.capture(last) + 0.6e-9, lines))
+        steps.append((timing.capture(last) + 0.1e-9, lines))
     codes = [f"let code = 8*d3_{vtc} + 4*d2_{vtc} + 2*d1_{vtc} + d0_{vtc}" for vtc in vtcs]
     steps[-1][1].extend(line for vtc, code in zip(vtcs, codes) for line in (code, f"echo \"trim_{vtc} = $&code\""))
     start = [f"let d{bit}_{vtc} = 0" for vtc in vtcs for bit in (3, 2, 1, 0)]
@@ -303,7 +311,7 @@ def stepped(stop, start, steps):
 
 def search_deck(setting, timing, vtcs=VTCS):
     count = 4 * len(vtcs)
-    stop = timing.capture(count - 1) + 0.7e-9
+    stop = timing.capture(count - 1) + 0.2e-9
     start, steps = search_steps(setting, timing, 0, vtcs)
     lines = [f"trim search at {setting.corner}", *includes(setting), *supplies(setting.vdd),
              *timing.clock(setting.vdd), *search_sources(setting, timing, count, 0, vtcs), *staircase([0.0], timing), *core_instance(), *logic_loads(),
@@ -324,7 +332,7 @@ def search(setting, timing, vtcs=VTCS):
 def conversion_deck(setting, timing, values, levels, title, waveform="codes.txt", encoder=True):
     """The whole converter on a staircase of inputs, one conversion each; writes the
     capture clock, C, F and (with the encoder) D as wrdata columns."""
-    stop = timing.capture(len(values)) + 0.2e-9
+    stop = timing.capture(len(values)) + 0.4e-9
     nodes = ["CAP"] + [f"C{j}" for j in range(1, 8)] + [f"F{i}" for i in range(17)]
     lines = [title, *includes(setting), *supplies(setting.vdd), *timing.clock(setting.vdd),
              *controls(setting, levels), *staircase(values, timing), *core_instance()]

@@ -79,7 +79,7 @@ def main():
     deck = deck.replace(".save ", ".save " + extra, 1)
     deck = deck.replace("wrdata codes.txt ", "wrdata codes.txt " + extra, 1)
     log, seconds = converter.run(setting, "ramp", deck, minutes=170)
-    stop = timing.capture(len(values)) + 0.2e-9
+    stop = timing.capture(len(values)) + 0.4e-9
     record = waveforms.read_wrdata(setting.folder / "codes.txt", stop_time=stop)
     if args.replay:
         # ENCODER ON THE RECORDED DECISIONS
@@ -90,10 +90,15 @@ def main():
         digital, replay_seconds = record, 0.0
 
     # CODES
+    # C and F are read at the recorded rising CAP of each conversion, where the encoder
+    # captures them, and D a little after the next one. A conversion without a CAP edge
+    # is read at the latest time CAP can come.
     vdd = setting.vdd
-    read_at = [timing.capture(n + 1) + 1.0e-9 for n in range(len(values))]
+    caps = first_edges(crossings(record.scale, record["v(CAP)"], vdd / 2), timing, len(values) + 1)
+    caps = np.where(np.isfinite(caps), caps, [timing.capture(n) for n in range(len(values) + 1)])
+    read_at = [caps[n + 1] + 0.3e-9 for n in range(len(values))]
     output = codebook.sample_codes(digital, [f"v(D{b})" for b in range(6)], read_at, vdd)
-    capture_at = [timing.capture(n) + 0.1e-9 for n in range(len(values))]
+    capture_at = caps[:len(values)]
     coarse, undecided_coarse = read_bits(record, [f"C{j}" for j in range(1, 8)], capture_at, vdd)
     fine, undecided_fine = read_bits(record, [f"F{i}" for i in range(17)], capture_at, vdd)
     k, m = coarse.sum(axis=1), fine.sum(axis=1)
@@ -119,10 +124,11 @@ def main():
         settling = np.max(np.abs(residue - earlier)) / (alpha * codebook.LSB)
 
     # Last fine decision against the capture edge, which must come later. A decision
-    # is a rising F or the first edge of a VTC output after FIRE, because a latch that
-    # keeps F low shows no edge of its own. A VTC output with no edge within the
-    # period leaves its latches idle at CAP, and the margin is then below minus a period.
+    # is an F edge while FIRE is high or the first edge of a VTC output after FIRE, because
+    # a latch that keeps F low shows no edge of its own. A VTC output with no edge within
+    # the period leaves its latches idle at CAP, and the margin is then below minus a period.
     caps = first_edges(crossings(record.scale, record["v(CAP)"], vdd / 2), timing, len(values))
+    fire_falls = crossings(record.scale, record["v(xdut.fire)"], vdd / 2, rising=False)
     latch_edges = [crossings(record.scale, record[f"v(F{i})"], vdd / 2) for i in range(17)]
     vtc_edges = [np.sort(np.concatenate([crossings(record.scale, record[node], vdd / 2, rising)
                                          for rising in (True, False)])) for node in VTC_OUTPUTS]
@@ -134,8 +140,10 @@ def main():
             margins.append(-2 * timing.period)
             continue
         last = fire[n]
+        reset = fire_falls[fire_falls > fire[n]]
+        reset = reset[0] if len(reset) else end + timing.period
         for edges in latch_edges:
-            edges = edges[(edges > fire[n]) & (edges < cap + 0.25e-9)]
+            edges = edges[(edges > fire[n]) & (edges < reset)]
             if len(edges):
                 last = max(last, edges.max())
         for edges in vtc_edges:

@@ -40,9 +40,11 @@ def inputs():
 
 
 def time_difference(setting, timing, vtc, n, name):
-    """t_B - t_A at the VTC's own latch in conversion n."""
+    """t_B - t_A at the VTC's own latch in conversion n. The window opens after the previous
+    conversion's latch inputs have returned, which at ss_cold is up to 0.6 ns after the
+    sampling edge, and closes at the latest CAP."""
     a, b = latch_inputs(vtc)
-    window = f"from={timing.sampling(n) + 0.5e-9:.4e} to={timing.capture(n):.4e}"
+    window = f"from={timing.sampling(n) + 1.0e-9:.4e} to={timing.capture(n):.4e}"
     return [f"meas tran ta when v({a})={setting.vdd / 2} cross=1 {window}",
             f"meas tran tb when v({b})={setting.vdd / 2} cross=1 {window}", f"let {name} = tb - ta"]
 

@@ -21,26 +21,26 @@ CwFIRE FIRE VSS 15f
 .subckt adc_front VDD VSS INP INM CLK VRT VCM VRB VCMV CAL CALUP CALDN TOPP TOPM FIRE CAP C1 C2 C3 C4 C5 C6 C7
 
 * CLOCKS
-XCLK VDD VSS CLK CAL CALB TPR SMP SMPB JOIN RST CMPCLK DL DL4 FIRE CAP clkgen
+XCLK VDD VSS CLK CAL CALB TPR SMP SMPB JOIN RST CMPCLK DL DL4 FIRE HOLD CAP clkgen
 
 * SAMPLING AND C-DAC
 * INP samples onto the P side, and the VTCs and comparators take INP from the M side.
 XBP VDD VSS INP SMP VGP bootstrap
 XBM VDD VSS INM SMP VGM bootstrap
 XCP VDD VSS INP VGP SMPB TPR JOIN RST CAL CALDN CALUP VRT VCM VRB VCMV TOPP SP1 SP2 SP3 SP4 SP5 SP6 SP7
-+ C1 UB1 DB1 D1 C1 UB1
-+ DB2 VSS VSS D2 C2 UB2
-+ DB3 VSS VSS D3 C3 UB3
-+ DB4 VSS VSS D4 C4 UB4
-+ C5 UB5 DB5 D5 DB5 D5
-+ DB6 VSS VSS D6 C6 UB6
-+ C7 UB7 DB7 D7 DB7 D7 cdac_half
++ U1 UB1 DB1 D1 U1 UB1
++ DB2 VSS VSS D2 U2 UB2
++ DB3 VSS VSS D3 U3 UB3
++ DB4 VSS VSS D4 U4 UB4
++ U5 UB5 DB5 D5 DB5 D5
++ DB6 VSS VSS D6 U6 UB6
++ U7 UB7 DB7 D7 DB7 D7 cdac_half
 XCM VDD VSS INM VGM SMPB TPR JOIN RST CAL CALUP CALDN VRT VCM VRB VCMV TOPM SM1 SM2 SM3 SM4 SM5 SM6 SM7
-+ UB1 VSS VSS C1 UB1 C1
-+ UB2 VSS VSS C2 UB2 C2
-+ D3 UB3 DB3 C3 UB3 C3
-+ UB4 VSS VSS C4 D4 DB4
-+ UB5 VSS VSS C5 D5 DB5
++ UB1 VSS VSS U1 UB1 U1
++ UB2 VSS VSS U2 UB2 U2
++ D3 UB3 DB3 U3 UB3 U3
++ UB4 VSS VSS U4 D4 DB4
++ UB5 VSS VSS U5 D5 DB5
 + D6 VSS VSS DB6 D6 DB6
 + D7 VSS VSS DB7 D7 DB7 cdac_half
 
@@ -53,6 +53,7 @@ CwJOIN JOIN VSS 20f
 CwRST RST VSS 15f
 CwCMPCLK CMPCLK VSS 15f
 CwDL DL VSS 10f
+CwHOLD HOLD VSS 10f
 
 * COARSE COMPARATORS AND SEGMENT CONTROL
 * In calibration segment 4 ignores its comparator and deadline and keeps the neutral
@@ -65,13 +66,13 @@ XK4 VDD VSS SM4 SP4 CMPCLK OU4 OD4 cmp
 XK5 VDD VSS SM5 SP5 CMPCLK OU5 OD5 cmp
 XK6 VDD VSS SM6 SP6 CMPCLK OU6 OD6 cmp
 XK7 VDD VSS SM7 SP7 CMPCLK OU7 OD7 cmp
-XD1 VDD VSS OU1 OD1 DL VDD C1 UB1 D1 DB1 dacctl
-XD2 VDD VSS OU2 OD2 DL VDD C2 UB2 D2 DB2 dacctl
-XD3 VDD VSS OU3 OD3 DL VDD C3 UB3 D3 DB3 dacctl
-XD4 VDD VSS OU4 OD4 DL4 CALB C4 UB4 D4 DB4 dacctl
-XD5 VDD VSS OU5 OD5 DL VDD C5 UB5 D5 DB5 dacctl
-XD6 VDD VSS OU6 OD6 DL VDD C6 UB6 D6 DB6 dacctl
-XD7 VDD VSS OU7 OD7 DL VDD C7 UB7 D7 DB7 dacctl
+XD1 VDD VSS OU1 OD1 DL VDD HOLD U1 UB1 D1 DB1 C1 dacctl
+XD2 VDD VSS OU2 OD2 DL VDD HOLD U2 UB2 D2 DB2 C2 dacctl
+XD3 VDD VSS OU3 OD3 DL VDD HOLD U3 UB3 D3 DB3 C3 dacctl
+XD4 VDD VSS OU4 OD4 DL4 CALB HOLD U4 UB4 D4 DB4 C4 dacctl
+XD5 VDD VSS OU5 OD5 DL VDD HOLD U5 UB5 D5 DB5 C5 dacctl
+XD6 VDD VSS OU6 OD6 DL VDD HOLD U6 UB6 D6 DB6 C6 dacctl
+XD7 VDD VSS OU7 OD7 DL VDD HOLD U7 UB7 D7 DB7 C7 dacctl
 .ends adc_front
 
 .subckt adc_fine VDD VSS TOPP TOPM FIRE IBIAS SEARCH TRIM_LO3 TRIM_LO2 TRIM_LO1 TRIM_LO0 TRIM_MID3 TRIM_MID2 TRIM_MID1 TRIM_MID0

@@ -1,5 +1,5 @@
 * Conversion phase generator
-.subckt clkgen VDD VSS CLK CAL CALB TPR SMP SMPB JOIN RST CMPCLK DL DL4 FIRE CAP
+.subckt clkgen VDD VSS CLK CAL CALB TPR SMP SMPB JOIN RST CMPCLK DL DL4 FIRE HOLD CAP
 
 * CLOCK INPUT
 XCKBN CLKB CLK VSS VSS sg13_lv_nmos w=6u l=0.13u        ; one stage to TPR, 40 fF fan-out
@@ -14,7 +14,7 @@ XRCBP RCB CLK VDD VDD sg13_lv_pmos w=3u l=0.13u
 XRCMP CLK RCMP VSS rppd w=0.5u l=14u                    ; CMPCLK 0.3 ns after the sampling edge
 XCCMP RCMP VSS cap_cmim w=4.1u l=4.1u                   ; feeds the CMPCLK gates directly
 
-XRRES CLK RRES VSS rppd w=0.5u l=5u                     ; resets 0.3 ns after CAP
+XRRES CLK RRES VSS rppd w=0.5u l=5u                     ; resets 0.3 ns after the CLK rising edge
 XCRES RRES VSS cap_cmim w=4.1u l=4.1u                   ; 25 fF, as every small tap
 XBRESN BRES RRES VSS VSS sg13_lv_nmos w=4u l=0.13u      ; analog reset tap
 XBRESP BRES RRES VDD VDD sg13_lv_pmos w=6u l=0.13u
@@ -43,17 +43,39 @@ XFRC RFR CLK VSS VSS sg13_lv_nmos w=1u l=0.13u
 XDFRN DFR RFR VSS VSS sg13_lv_nmos w=1u l=0.25u         ; same tap inverter as JOIN
 XDFRP DFR RFR VDD VDD sg13_lv_pmos w=1.5u l=0.25u
 
+* CAPTURE AND FINE RESET
+* The fine stage runs on the VTC edges alone and needs about 1.75 ns after FIRE at ss_cold,
+* so CAP comes from a tap late in the track phase and FIRE is held over the CLK rising edge
+* until CAP. The VTC reset kicks the top plates, so FIRE must fall early enough in track for
+* the top-plate reset to settle them before the next sampling edge. The tap node is cleared
+* while CLK is low, so its start level does not depend on the previous cycle or the rate.
+XCKFN CKF CLK VSS VSS sg13_lv_nmos w=1u l=0.13u         ; clears the tap, holds FIRE
+XCKFP CKF CLK VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+XRCP CLK RCP VSS rppd w=0.5u l=40u                      ; CAP 0.9 ns (ff_cold) to 1.6 ns (ss_cold) after CLK rises
+XCCP RCP VSS cap_cmim w=5.5u l=5.5u                     ; 45 fF, as the FIRE tap
+XCPC RCP CKF VSS VSS sg13_lv_nmos w=1u l=0.13u          ; clears the tap while CLK is low
+XDCPN DCP RCP VSS VSS sg13_lv_nmos w=1u l=0.13u         ; tap inverter
+XDCPP DCP RCP VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+XCPN CAP DCP VSS VSS sg13_lv_nmos w=0.74u l=0.13u       ; 10 fF of capture clock
+XCPP CAP DCP VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+
+* F holds for 0.6 ns or more after FIRE falls, while the VTC outputs and the interpolator
+* return, so FIRE can end with CAP.
+XFEN FEND DCP VSS VSS sg13_lv_nmos w=1u l=0.13u         ; ends FIRE
+XFEP FEND DCP VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+
 * SAMPLING PHASES
-* TPR is CLK and the delayed CLK at RTRK, CAP is CLK alone. Both pass the CLKB inverter
-* and one NOR2, so the logic captures on the same insertion as the sampling instant.
+* TPR is CLK and the delayed CLK at RTRK, HOLD is CLK alone. Both pass the CLKB inverter
+* and one NOR2. HOLD closes the coarse latches 145 ps (ff_cold) to 280 ps (ss_cold) before
+* the comparator reset clears U, and opens them with the sampling edge.
 XTPN1 TPR CLKB VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2   ; 150 fF of reset gates and wire
 XTPN2 TPR BTRK VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XTPP1 TP1 CLKB VDD VDD sg13_lv_pmos w=16u l=0.13u ng=2
 XTPP2 TPR BTRK TP1 VDD sg13_lv_pmos w=16u l=0.13u ng=2
-XCPN1 CAP CLKB VSS VSS sg13_lv_nmos w=0.74u l=0.13u     ; 10 fF of capture clock
-XCPN2 CAP VSS VSS VSS sg13_lv_nmos w=0.74u l=0.13u      ; tied-off input keeps the NOR2 stack of TPR
-XCPP1 CP1 CLKB VDD VDD sg13_lv_pmos w=3u l=0.13u         ; rising edge near the TPR falling edge
-XCPP2 CAP VSS CP1 VDD sg13_lv_pmos w=3u l=0.13u
+XHDN1 HOLD CLKB VSS VSS sg13_lv_nmos w=1.5u l=0.13u     ; seven latch gates and wire, 25 fF
+XHDN2 HOLD VSS VSS VSS sg13_lv_nmos w=1.5u l=0.13u      ; tied-off input keeps the NOR2 stack of TPR
+XHDP1 HD1 CLKB VDD VDD sg13_lv_pmos w=6u l=0.13u
+XHDP2 HOLD VSS HD1 VDD sg13_lv_pmos w=6u l=0.13u
 
 * SMP must also sink the gate discharge of both bootstraps, whose pull-downs return to SMP,
 * so nothing may stand between this driver and the bootstraps.
@@ -76,7 +98,7 @@ XSBP SMPB SMP VDD VDD sg13_lv_pmos w=2.2u l=0.13u
 * conversion start until the reset tap follows CLK up.
 XRAN1 RSTA CLKB VSS VSS sg13_lv_nmos w=2u l=0.13u       ; releases RST within 40 ps of SMP
 XRAN2 RSTA BRES VSS VSS sg13_lv_nmos w=2u l=0.13u
-XRAP1 RA1 CLKB VDD VDD sg13_lv_pmos w=8u l=0.13u        ; reset edge for DL, DL4 and FIRE
+XRAP1 RA1 CLKB VDD VDD sg13_lv_pmos w=8u l=0.13u        ; reset edge for DL and DL4
 XRAP2 RSTA BRES RA1 VDD sg13_lv_pmos w=8u l=0.13u
 
 * RST = NOR(JOINB, CMPCLK) falls one gate after JOIN opens, so the thresholds never reach
@@ -116,13 +138,19 @@ XD4N3 DL4 CAL VSS VSS sg13_lv_nmos w=0.5u l=0.13u       ; static CAL hold
 XD4P1 D41 DDL VDD VDD sg13_lv_pmos w=1.5u l=0.13u       ; one dacctl input
 XD4P2 D42 RSTA D41 VDD sg13_lv_pmos w=1.5u l=0.13u
 XD4P3 DL4 CAL D42 VDD sg13_lv_pmos w=1.5u l=0.13u
-XFRN1 FIRE DFR VSS VSS sg13_lv_nmos w=0.74u l=0.13u
-XFRN2 FIRE RSTA VSS VSS sg13_lv_nmos w=1.5u l=0.13u     ; 30 fF reset edge
+* FIRE = !(FEND + DFR*CKF). The FIRE tap sets it, CKF holds it over the CLK rising edge
+* and FEND ends it with CAP. At the CLK rising edge CKF falls one gate after CLK, well
+* before DFR rises behind the discharge of RFR through XFRC, so FIRE does not dip.
+XFRN1 FR2 DFR VSS VSS sg13_lv_nmos w=0.74u l=0.13u      ; holds FIRE low until the tap
+XFRN2 FIRE CKF FR2 VSS sg13_lv_nmos w=0.74u l=0.13u
+XFRN3 FIRE FEND VSS VSS sg13_lv_nmos w=1.5u l=0.13u     ; 30 fF reset edge
 XFRP1 FR1 DFR VDD VDD sg13_lv_pmos w=5u l=0.13u         ; three VTC inputs
-XFRP2 FIRE RSTA FR1 VDD sg13_lv_pmos w=5u l=0.13u
+XFRP2 FR1 CKF VDD VDD sg13_lv_pmos w=1u l=0.13u          ; holds FIRE only, small drain on FR1
+XFRP3 FIRE FEND FR1 VDD sg13_lv_pmos w=5u l=0.13u
 
 * WIRING
 CwCLKB CLKB VSS 5f                                       ; estimated, fans out across the block
 CwRSTA RSTA VSS 5f                                       ; estimated
 CwBRES BRES VSS 5f                                       ; estimated
+CwCKF CKF VSS 3f                                         ; estimated
 .ends

@@ -1,4 +1,4 @@
-.subckt dacctl VDD VSS OU OD DL EN U UB D DB
+.subckt dacctl VDD VSS OU OD DL EN HOLD U UB D DB C
 
 * DECISION LATCH
 * D = OD*EN + DL*!U and U = OU*EN*!D. Once either is set the other is locked out,
@@ -10,6 +10,11 @@ XDB DB OD EN DL UB VDD VSS sg13g2_a22oi_1
 XD D DB VDD VSS sg13g2_inv_2
 XUB UB OU DB EN VDD VSS sg13g2_nand3_1
 XU U UB VDD VSS sg13g2_inv_2
+
+* COARSE OUTPUT
+* U clears when the comparator resets, ahead of CAP, so C is U through a latch that
+* closes at the CLK rising edge (HOLD high) and opens again at the next sampling edge.
+XC C U HOLD VDD VDD VSS sg13g2_dllrq_1
 
 * ESTIMATED WIRING
 * gate runs to both C-DAC halves, about 40 um each
