@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 OUTS := $(addprefix build/signoff/,$(basename $(notdir $(CONFIGS))))
 SHELL := /bin/bash
 
-.PHONY: ramp test pytest rtl cosim signoff cost corners ramp300 mismatch blocks power logic-power clean
+.PHONY: ramp test pytest rtl cosim signoff cost corners ramp300 mismatch blocks crossed power logic-power clean
 
 # CONVERTER ON A RAMP AT TT
 ramp: cosim
@@ -51,6 +51,10 @@ mismatch:
 blocks:
 	@for bench in vtc_gain tdi srlatch cmp_block bootstrap clkgen; do \
 	  for corner in $(CORNERS); do signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
+
+# Block benches at the crossed corners, outside the locked ones
+crossed:
+	$(PYTHON) scripts/crossed.py --jobs 2
 
 power: cosim
 	signoff sim $(CONFIG) power --corner tt

@@ -32,8 +32,8 @@ FINE_LOAD = {"top": "300f", "fire": "45f"}   # three VTC inputs and FIRE gates w
 
 # Supplies, references, bias and control pins rise from 0 V at the start of every
 # transient. The operating point of the whole converter with its supplies up failed at
-# ss_cold in gmin and source stepping; with every source at 0 V it is trivial, and the
-# warm-up conversion clears the power-up states.
+# ss_cold in gmin and source stepping; with every source at 0 V it is trivial, and two
+# warm-up conversions clear the power-up states.
 POWER_UP = 0.2e-9
 
 
@@ -59,9 +59,9 @@ class Setting:
 
 @dataclass
 class Timing:
-    """Bench clock: hold from t = 0, then one warm-up conversion before sampling(0).
-    The first conversion after the operating point starts from floating top plates
-    and is not used."""
+    """Bench clock: hold from t = 0, then two warm-up conversions before sampling(0).
+    At ss_cold and ss_hot the first conversion after a single warm-up was still off by
+    up to 5 LSB, so the converter takes two conversions after power-up to be valid."""
 
     rate: float = 200e6
     edge: float = 50e-12
@@ -76,7 +76,7 @@ class Timing:
 
     @property
     def first_fall(self):
-        return 0.5e-9 + 2 * self.period
+        return 0.5e-9 + 3 * self.period
 
     def sampling(self, n):
         return self.first_fall + n * self.period
