@@ -4,12 +4,18 @@
 * D = OD*EN + DL*!U and U = OU*EN*!D. Once either is set the other is locked out,
 * so a decision arriving after the deadline cannot change the subtraction. EN low
 * keeps the segment neutral while its comparator still runs (segment 4 in CAL).
-* All four latch nodes drive unit switches of the C-DAC directly; the threshold
-* phase itself is gated by the shared reference switches in the C-DAC.
-XDB DB OD EN DL UB VDD VSS sg13g2_a22oi_1
-XD D DB VDD VSS sg13g2_inv_2
-XUB UB OU DB EN VDD VSS sg13g2_nand3_1
-XU U UB VDD VSS sg13g2_inv_2
+XDBL DBL OD EN DL UBL VDD VSS sg13g2_a22oi_1
+XUBL UBL OU DBL EN VDD VSS sg13g2_nand3_1
+
+* SWITCH DRIVERS
+* The latch nodes stay inside the cell. Loaded with 14 um of unit switch gates, the
+* nand3_1 output took 450 ps at tt and 750 ps at ss_cold to fall, so the segments
+* switched after the join at ss_cold. UB and DB follow U and D one inverter later,
+* which briefly joins VRT or VRB to the VCM path of one unit.
+XU U UBL VDD VSS sg13g2_inv_2
+XD D DBL VDD VSS sg13g2_inv_2
+XUB UB U VDD VSS sg13g2_inv_2
+XDB DB D VDD VSS sg13g2_inv_2
 
 * COARSE OUTPUT
 * U clears when the comparator resets, ahead of CAP, so C is U through a latch that

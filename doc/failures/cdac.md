@@ -29,3 +29,9 @@ Fix: unit switches sized for equal impedance at tt (3 um to VRT, 3 um to VRB, tw
 A 16 um top-plate reset switch left about 3 mV of the previous residue on the plates at the end of track at ss_hot, and the final residue was off by up to 1 LSB at the VTC input.
 
 Fix: 32 um. The largest residue error at ss_hot is now about 0.2 LSB.
+
+## Segment decisions applied after the join at ss_cold
+
+With the later capture in place the slow corners still read residues that moved by 14 to 38 LSB in the 100 ps before FIRE. A debug transient at ss_cold (input +164 mV, trims 8) showed why. The comparators decided 1.05 to 1.15 ns after the sampling edge, ahead of the deadline (1.28 ns) and the join (1.40 ns), but the up decision U reached the unit switches only at 1.6 to 1.95 ns. The nand3_1 that holds UB in the decision latch drove 14 um of unit switch gates directly, and its three-high NMOS stack took 750 ps to pull that node down at ss_cold (450 ps at tt). The segments therefore switched after the join, and the joined plates swung by 77 mV and were still moving when FIRE rose.
+
+Fix: the latch nodes stay inside dacctl, and four inv_2 drive U, UB, D and DB to the switches, with UB and DB one inverter behind U and D.
