@@ -6,17 +6,15 @@ At ss_cold FIRE rises 1.88 ns after the sampling edge, and the VTC outputs cross
 
 The front end takes 0.5 ns more than the timing plan allows at the slow corners (comparator decision 0.68 to 0.72 ns against 0.6 ns, see the cmp_block bench), and the VTCs discharge their output nodes with 7 uA each, which at ss_cold and 1.08 V takes about twice the 0.55 ns planned at tt.
 
-Not fixed yet. The two levers are a shorter front end (comparator and dacctl delay, join) and a larger VTC tail current, which trades VTC gain (12 ps/mV at ss_cold against the 1.0 ps/mV floor) for speed. The ramp and capture-margin rows stay open at ss_cold and ss_hot until then.
+Fix: a later capture, below. The VTC tail current was left as it was.
 
-## A later capture, simulated and not yet taken in
+## A later capture
 
-We simulated the lever of design review R22 in a copy of the design: CAP from an RC tap 0.86 ns (ff_cold) to 1.59 ns (ss_cold) after the CLK rising edge, FIRE held over that edge until CAP, and C[1:7] held by a kit latch (sg13g2_dllrq_1) in each dacctl, closed by the old CAP driver before the comparator reset clears U. On a 16-sample list across the full scale (trims 8, 8, 8) the capture margin became positive at every corner (1.24 ns at tt, 0.52 ns at ss_cold, 0.74 ns at ss_hot, 1.53 ns at ff_cold), the codes stayed exact at tt and ff_cold, and at ss_cold and ss_hot the errors fell from up to 14 LSB to 0 or 1 LSB except on the first two samples. The trim search at ss_cold then read real decisions (5, 8, 11). Power rose by 0.1 mW at tt, because the VTC tails run 0.9 ns longer, and ngspice took 4 to 15% more iterations per conversion.
+We took in the lever of design review R22: CAP from an RC tap 1.1 ns (tt) to 1.6 ns (ss_cold) after the CLK rising edge, FIRE held over that edge until CAP and ended 90 to 140 ps after it, and C[1:7] held by a kit latch (sg13g2_dllrq_1) in each dacctl, closed by HOLD 190 ps (tt) to 283 ps (ss_cold) before the comparator reset clears U (clkgen bench, schematic). The benches read C and F at the recorded rising CAP. On the 16-sample list of tests/cases/short_ramp.txt (trims 8, 8, 8, no mismatch) the capture margin became 1.24 ns at tt, 0.52 ns at ss_cold, 0.74 ns at ss_hot and 1.53 ns at ff_cold, and the codes stayed exact at tt and ff_cold. Power rose by about 0.1 mW at tt (3.04 mW in a power run on this change), because the VTC tails run longer.
 
-What it leaves open:
+What it left open at the slow corners was the residue itself, which moved by 14 to 38 LSB in the 100 ps before FIRE, with alpha reading 0.11 to 0.30. The cause was the dacctl switch drive (C-DAC failure notes). With that fixed, the same list with the bench's own trim search read at most 1 LSB of error at ss_cold (trims 5, 8, 10) and at ss_hot (trims 9, 8, 8), alpha 0.43 at both, and residue settling 0.20 and 0.23 LSB against 0.024 LSB at tt.
 
-- The first one or two samples of a list at the slow corners read 2 to 6 LSB wrong, with or without the change, and one input given three times at ss_cold read codes 6, 1, 1. One warm-up conversion is not enough there.
-- The residue still moves by 19 to 38 LSB in the 100 ps before FIRE at ss_hot and ss_cold, and alpha reads 0.11 to 0.23.
-- The lagging edges of vtc_lo and vtc_hi trip up to 3.12 ns after sampling at ss_cold, after the comparator reset starts and 40 ps before the top-plate reset.
-- CAP and the end of FIRE are RC taps that do not scale with the period, so at 300 MS/s FIRE would end after the next sampling edge at ss_cold.
+Two more things were found on the way:
 
-It was not taken in with this change because the 128-sample ramp at tt, which function_typical needs, was not run on it.
+- At ss_cold the first conversion after a single warm-up read comparator 1 wrong by 61 mV. The benches now run two warm-up conversions.
+- CAP and the end of FIRE are RC taps that do not scale with the period, so at 300 MS/s FIRE ends after the next sampling edge at ss_cold.
