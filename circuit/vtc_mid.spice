@@ -4,7 +4,7 @@
 * Eight unit positions share the tail well. INM units charge SP and INP units charge SM, so SP leads
 * for INP above INM. The 3:3 ratio puts the crossing at zero. One idle unit on each node keeps the
 * drain load and the tail load equal to vtc_lo and vtc_hi.
-XU1 SP INM TAIL TAIL sg13_lv_pmos w=16u l=0.13u ng=4    $ 2.1 um2 unit, 1.5 mV sigma, moderate inversion at 23 uA
+XU1 SP INM TAIL TAIL sg13_lv_pmos w=16u l=0.13u ng=4    $ 2.1 um2 unit, 1.5 mV sigma, moderate inversion at 26 uA
 XU2 SP INM TAIL TAIL sg13_lv_pmos w=16u l=0.13u ng=4
 XU3 SP INM TAIL TAIL sg13_lv_pmos w=16u l=0.13u ng=4
 XU4 SM INP TAIL TAIL sg13_lv_pmos w=16u l=0.13u ng=4
@@ -15,8 +15,8 @@ XD2 SM VDD TAIL TAIL sg13_lv_pmos w=16u l=0.13u ng=4    $ idle unit, drain load 
 
 * TAIL
 XBIAS IBIAS IBIAS VDD VDD sg13_lv_pmos w=2u l=0.3u      $ 7 uA reference leg
-XCS TAILS IBIAS VDD VDD sg13_lv_pmos w=40u l=0.3u ng=8  $ 20:1 mirror, 140 uA tail
-XSW TAIL FIREB TAILS VDD sg13_lv_pmos w=20u l=0.13u ng=4 $ 25 mV drop at 140 uA
+XCS TAILS IBIAS VDD VDD sg13_lv_pmos w=44u l=0.3u ng=8  $ 22:1 mirror, 154 uA tail
+XSW TAIL FIREB TAILS VDD sg13_lv_pmos w=20u l=0.13u ng=4 $ 28 mV drop at 154 uA
 * The tail idles near the input level and must rise about 0.4 V at FIRE. The cap on TAILS is recharged
 * to VDD while idle and lifts the tail in 70 ps instead of 130 ps, which brings the output 130 ps earlier.
 XRES TAILS VSS cap_cmim w=9u l=9u                       $ 125 fF reservoir
@@ -28,15 +28,26 @@ XRP SP FIREB VSS VSS sg13_lv_nmos w=1u l=0.13u          $ clears SP and the tail
 XRM SM FIREB VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * GAIN BOOST AND LINEARISER
-* The cross-coupled pair and the opposing diodes share a tail that opens only while both AP and AM
-* are high. Once the leading side has tripped the boost is removed, so the lagging node can never
-* latch and its edge always arrives.
-XBP SM SP SB VSS sg13_lv_nmos w=3u l=0.13u              $ boost, adds about 8% of gain at this tail current
-XBM SP SM SB VSS sg13_lv_nmos w=3u l=0.13u
-XLP SP SP SB VSS sg13_lv_nmos w=0.75u l=0.13u           $ linearising diode, 1:4 of the boost
-XLM SM SM SB VSS sg13_lv_nmos w=0.75u l=0.13u
-XBT1 SB AP SB2 VSS sg13_lv_nmos w=0.3u l=1u             $ long device limits the boost current to 28 uA
-XBT2 SB2 AM VSS VSS sg13_lv_nmos w=0.3u l=1u
+* The cross-coupled pair has its own tail, so it regenerates through the whole ramp
+* without taking current from the input units. The opposing diodes take back an eighth of its gain.
+* RELEASE rises as soon as AP or AM falls and switches the boost tail off, so the lagging node ends on its
+* own units and its edge always arrives.
+XBP SP SM SB SB sg13_lv_pmos w=4u l=0.13u               $ boost, about 25 uA each at balance
+XBM SM SP SB SB sg13_lv_pmos w=4u l=0.13u
+XLP SP SP SB SB sg13_lv_pmos w=0.5u l=0.13u             $ linearising diode, 1:8 of the boost
+XLM SM SM SB SB sg13_lv_pmos w=0.5u l=0.13u
+XCB SB IBIAS SBS VDD sg13_lv_pmos w=16u l=0.3u ng=4     $ 8:1 mirror, 56 uA boost tail
+XBS SBS RELEASE VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2  $ on the supply side, so no charged node dumps into SB at FIRE
+* The pair and the diodes sit in their own well at SB. Without body effect SB stays lower, which leaves
+* the boost tail its headroom while SP and SM approach the trip.
+
+* BOOST RELEASE
+XRN1 RELEASE AP REL1 VSS sg13_lv_nmos w=1.5u l=0.13u    $ turns the boost on about 100 ps after FIRE
+XRN2 REL1 AM REL2 VSS sg13_lv_nmos w=1.5u l=0.13u
+XRN3 REL2 FIRE VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XRP1 RELEASE AP VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XRP2 RELEASE AM VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XRP3 RELEASE FIRE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * OUTPUT STAGES
 * AP and AM are precharged while FIRE is low and fall when SP or SM passes the NMOS threshold.
