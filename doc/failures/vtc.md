@@ -10,6 +10,38 @@ With the cross-coupled NMOS pair tied to VSS, the leading node kept pulling the 
 
 Fix: the boost pair and the linearising diodes share a tail of two series NMOS gated by AP and AM. The boost acts until the leading side trips and then leaves the lagging node on its own ramp, so every lagging edge arrives.
 
+That NMOS pair was later replaced (next two notes). Its gates sat on SP and SM, which rise from 0 V, so it conducted only in the last 80 mV before the trip and added about 8% of gain.
+
+## Boost pair fed from the input tail
+
+A PMOS cross-coupled pair from TAIL, with each gate on the other node, conducts from the start of the ramp. Early in the ramp, though, its gates are near 0 V while the input units sit at 0.35 V, so it took most of the tail current and starved the units until SP and SM had risen. An 8 um pair device asks for 336 uA with its gate at 0 V (DC sweep at tt). We read the gain with the boost tail on and held off in the vtc_boost bench at tt, for pair widths of 1 to 12 um, with the well at TAIL or at VDD and with diodes of 1:4 to 1:13:
+
+- The gain with the boost was only 1.05 to 1.23 times the gain with its tail held off. The best two had the well at VDD, where body effect lowers the pair's share early in the ramp.
+- vtc_mid reached 4.1 to 4.6 ps/mV, against 4.56 ps/mV for the old NMOS pair in the same deck, and its delay in the vtc_gain bench grew from 670 to about 710 ps.
+
+## Boost tail added to the input tail
+
+A pair with its own 17.5 to 70 uA mirror on top of the 140 uA input tail lowered the gain of vtc_mid to 0.74 to 0.85 of the gain with its tail held off. The extra current shortened the ramp more than the regeneration added.
+
+Fix: the boost tail is taken out of the current budget instead of added to it. With 105 uA for the units and 35 uA for a 4 um pair, vtc_mid reached 7.9 ps/mV at tt, 1.75 times the old design at the same total current. At ss_cold, however, its delay grew from 1128 to 1353 ps, which we put down to the boost mirror running out of headroom as SB rises with SP and SM. We therefore raised both tails, to 154 uA for the units and 56 uA for the boost, and kept the release: a NAND of FIRE, AP and AM drives a PMOS switch on the supply side of the boost mirror, so that no node charged to VDD in idle meets SB at FIRE. The pair sits in a well at SB, and the diodes are 1:8 of the pair. The vtc_gain and tdi benches on the schematics without mismatch give the figures below. Before is the vtc_gain bench on the previous design and, for the interpolation error, the CI run of 2026-12-21.
+
+| corner | vtc_gain before | vtc_gain after | vtc_mid delay before | after | interpolation error before | after |
+|---|---|---|---|---|---|---|
+| tt | 4.53 to 5.17 ps/mV | 4.82 to 5.63 ps/mV | 670 ps | 632 ps | 0.14 LSB | 0.13 LSB |
+| ss_cold | 10.90 to 12.84 ps/mV | 15.25 to 17.25 ps/mV | 1128 ps | 1088 ps | 0.83 LSB | 0.45 LSB |
+| ss_hot | 6.07 to 7.06 ps/mV | 6.83 to 8.05 ps/mV | 961 ps | 899 ps | 0.33 LSB | 0.23 LSB |
+| ff_cold | 3.73 to 4.19 ps/mV | 3.83 to 4.47 ps/mV | 495 ps | 469 ps | 0.20 LSB | 0.16 LSB |
+
+The tdi bench reads no wrong latch decision at any corner. The gain with the boost is 1.36 to 1.45 times the gain with its tail held off at tt, 1.30 to 1.42 at ff_cold and 1.66 to 2.08 at ss_cold (vtc_boost bench). With the boost pair cross-wired in vtc_mid, that VTC reads 0.73 at tt and 0.74 at ff_cold. Most of what the boost gives has gone into speed at the tails we chose, so the gain at tt and ff_cold rose by only 3 to 9%. A 4 um pair on 140 + 70 uA gave 6.0 ps/mV at tt but 1186 ps at ss_cold.
+
+The trim step also grew, from 2.88 to 3.31 mV at tt, because the boost regenerates on the trim imbalance as it does on the input. The vtc_offset row has not been run on this design.
+
+On the 16-sample short ramp with its own trim search (schematics, no mismatch), tt reads every sample within 1 LSB with trims 10, 9 and 7, alpha 0.42 and 1.26 ns of capture margin. At ss_cold the search now finds real codes (6, 8 and 10), the capture margin is +0.36 ns and samples 2 to 15 read within 1 LSB, but the first two samples read 6 and 5 LSB high, the warm-up error of the timing notes, and alpha reads 0.10.
+
+## Skew cap with the boost
+
+With the boost, six skew units pulled the crossings of vtc_lo and vtc_hi in to -25.7 and +25.8 mV at tt, because the pair amplifies the skew cap's imbalance together with the input. Nine units moved them further in, and at ss_cold and ff_cold the vtc_gain bench then found both crossings outside their steps. Four units put them at -35.9 and +36.2 mV at tt, against the -34.5 and +34.5 mV of r = -8 and +8 LSB.
+
 ## Precharge to an intermediate level failed at ss_cold
 
 To shorten the ramp we reset SP and SM to about 0.35 V from a diode-connected NMOS instead of VSS. At ss_cold that level sat at 0.45 V, the reset NMOS had 0.63 V of gate drive near its own threshold, and the nodes stayed above the output threshold through the whole reset phase. At tt the reset took 1.5 ns because the tail charge also drained into that node.
@@ -54,5 +86,6 @@ At ss_cold the gain is 10.9 to 12.7 ps/mV, 2.4 times tt, and vtc_mid needs 1.13 
 | first-stage NMOS 10 um instead of 4 um | 12.0 to 13.6 ps/mV | 1142 ps | 4.9 to 5.4 ps/mV |
 | 80 um mirror and 40 um tail switch | 9.3 to 10.8 ps/mV | 1115 ps | 4.0 to 4.5 ps/mV |
 | static first stage, vtc_mid alone | 2.2 to 2.3 times tt | not compared | 5.5 to 6.0 ps/mV |
+| PMOS boost on its own tail, 154 uA and 56 uA | 15.3 to 17.3 ps/mV | 1088 ps | 4.8 to 5.6 ps/mV |
 
 None of these changes the ratio of ss_cold to tt gain by more than 10%, so the ss_cold gain is a property of a current-integrating VTC at 1.08 V and -40 C rather than of one device. The larger mirror was not kept because it leaves no margin on the 4 ps/mV target at tt.
