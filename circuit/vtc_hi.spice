@@ -28,10 +28,10 @@ XRP SP FIREB VSS VSS sg13_lv_nmos w=1u l=0.13u          $ clears SP and the tail
 XRM SM FIREB VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * GAIN BOOST AND LINEARISER
-* The cross-coupled pair has its own tail, so it regenerates through the whole ramp
-* without taking current from the input units. The opposing diodes take back an eighth of its gain.
-* RELEASE rises as soon as AP or AM falls and switches the boost tail off, so the lagging node ends on its
-* own units and its edge always arrives.
+* The cross-coupled pair has its own tail, so it regenerates through the whole ramp without taking
+* current from the input units. The opposing diodes take back an eighth of its gain. RELEASE rises as
+* soon as AP or AM falls and switches the boost tail off, so the lagging node ends on its own units
+* and its edge always arrives.
 XBP SP SM SB SB sg13_lv_pmos w=4u l=0.13u               $ boost, about 25 uA each at balance
 XBM SM SP SB SB sg13_lv_pmos w=4u l=0.13u
 XLP SP SP SB SB sg13_lv_pmos w=0.5u l=0.13u             $ linearising diode, 1:8 of the boost
@@ -42,12 +42,12 @@ XBS SBS RELEASE VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2  $ on the supply side, so
 * the boost tail its headroom while SP and SM approach the trip.
 
 * BOOST RELEASE
-XRN1 RELEASE AP REL1 VSS sg13_lv_nmos w=1.5u l=0.13u    $ turns the boost on about 100 ps after FIRE
-XRN2 REL1 AM REL2 VSS sg13_lv_nmos w=1.5u l=0.13u
-XRN3 REL2 FIRE VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-XRP1 RELEASE AP VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XRP2 RELEASE AM VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XRP3 RELEASE FIRE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XRLN1 RELEASE AP REL1 VSS sg13_lv_nmos w=1.5u l=0.13u   $ turns the boost on about 100 ps after FIRE
+XRLN2 REL1 AM REL2 VSS sg13_lv_nmos w=1.5u l=0.13u
+XRLN3 REL2 FIRE VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XRLP1 RELEASE AP VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XRLP2 RELEASE AM VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XRLP3 RELEASE FIRE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * OUTPUT STAGES
 * AP and AM are precharged while FIRE is low and fall when SP or SM passes the NMOS threshold.
