@@ -82,10 +82,11 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", default=str(ROOT / "build/crossed"))
+    parser.add_argument("--benches", nargs="+", default=BENCHES, choices=BENCHES)
     args = parser.parse_args()
     folder = Path(args.out)
     limits = rows()
-    cases = [(bench, crossing) for crossing in CROSSINGS for bench in BENCHES]
+    cases = [(bench, crossing) for crossing in CROSSINGS for bench in args.benches]
     with ThreadPoolExecutor(args.jobs) as pool:
         results = list(pool.map(lambda case: run(*case, folder), cases))
 
