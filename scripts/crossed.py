@@ -20,7 +20,7 @@ from fagtwostepadc import ngspice  # noqa: E402
 
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-BENCHES = ["bootstrap", "clkgen", "cmp_block", "srlatch", "tdi", "vtc_gain"]
+BENCHES = ["bootstrap", "clkgen", "cmp_block", "srlatch", "tdi", "vtc_gain", "vtc_boost"]
 
 # name: transistors, resistors, capacitors, temperature, supply
 CROSSINGS = {
