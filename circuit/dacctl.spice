@@ -1,19 +1,39 @@
 .subckt dacctl VDD VSS OU OD DL EN HOLD U UB D DB C
 
 * DECISION LATCH
-* D = OD*EN + DL*!U and U = OU*EN*!D. Once either is set the other is locked out,
-* so a decision arriving after the deadline cannot change the subtraction. EN low
-* keeps the segment neutral while its comparator still runs (segment 4 in CAL).
+* D = OD*EN + DL*!U and U = OU*EN*!D + DL*U. Once either is set the other is locked out,
+* so a decision arriving after the deadline cannot change the subtraction. Both hold while
+* DL is high, so the comparators can reset at the deadline, and both return to neutral when
+* DL falls. EN low keeps the segment neutral while its comparator still runs (segment 4 in CAL).
 * All four latch nodes drive unit switches of the C-DAC directly; the threshold
 * phase itself is gated by the shared reference switches in the C-DAC.
-XDB DB OD EN DL UB VDD VSS sg13g2_a22oi_1
-XD D DB VDD VSS sg13g2_inv_2
-XUB UB OU DB EN VDD VSS sg13g2_nand3_1
-XU U UB VDD VSS sg13g2_inv_2
+* Each line carries 20 fF of switch gates and 6 fF of wire, which the kit's nand3_1 and
+* a22oi_1 took up to 0.7 ns to switch at ss_cold, so both gates are built here.
+XDN1 DB OD DN1 VSS sg13_lv_nmos w=3u l=0.13u         ; decision down
+XDN2 DN1 EN VSS VSS sg13_lv_nmos w=3u l=0.13u
+XDN3 DB DL DN3 VSS sg13_lv_nmos w=3u l=0.13u         ; deadline
+XDN4 DN3 UB VSS VSS sg13_lv_nmos w=3u l=0.13u
+XDP1 DP1 OD VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XDP2 DP1 EN VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XDP3 DB DL DP1 VDD sg13_lv_pmos w=1.12u l=0.13u
+XDP4 DB UB DP1 VDD sg13_lv_pmos w=1.12u l=0.13u
+XD D DB VDD VSS sg13g2_inv_4
+
+XUN1 UB OU UN1 VSS sg13_lv_nmos w=3u l=0.13u         ; decision up
+XUN2 UN1 DB UN2 VSS sg13_lv_nmos w=3u l=0.13u
+XUN3 UN2 EN VSS VSS sg13_lv_nmos w=3u l=0.13u
+XUN4 UB DL UN4 VSS sg13_lv_nmos w=0.74u l=0.13u      ; hold
+XUN5 UN4 U VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XUP1 UP1 OU VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XUP2 UP1 DB VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XUP3 UP1 EN VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XUP4 UB DL UP1 VDD sg13_lv_pmos w=1.12u l=0.13u
+XUP5 UB U UP1 VDD sg13_lv_pmos w=1.12u l=0.13u
+XU U UB VDD VSS sg13g2_inv_4
 
 * COARSE OUTPUT
-* U clears when the comparator resets, ahead of CAP, so C is U through a latch that
-* closes at the CLK rising edge (HOLD high) and opens again at the next sampling edge.
+* U clears when DL falls, ahead of CAP, so C is U through a latch that closes at the
+* CLK rising edge (HOLD high) and opens again at the next sampling edge.
 XC C U HOLD VDD VDD VSS sg13g2_dllrq_1
 
 * ESTIMATED WIRING

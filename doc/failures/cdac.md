@@ -29,3 +29,16 @@ Fix: unit switches sized for equal impedance at tt (3 um to VRT, 3 um to VRB, tw
 A 16 um top-plate reset switch left about 3 mV of the previous residue on the plates at the end of track at ss_hot, and the final residue was off by up to 1 LSB at the VTC input.
 
 Fix: 32 um. The largest residue error at ss_hot is now about 0.2 LSB.
+
+## Up decision lost when the comparator reset
+
+The first dacctl latched only D. U was OU·EN·!D, so it fell when its comparator reset, and DL then forced D, which flipped the segment. The comparators therefore ran until the CLK rising edge, and at FIRE each input pair still loaded its top plate with the 42 fF that the cmp_block bench reads after a decision (15 fF in reset).
+
+Fix: U = OU·EN·!D + DL·U, as a transistor gate beside the D gate, so both decisions hold while DL is high and clear when DL falls at the end of the conversion. The comparators now reset at the deadline (clkgen and cmp failure notes). The dacctl bench (an up and a down decision that end 50 ps after DL is half way up, no decision, an up decision after the deadline, and segment 4 in calibration) reads no errors at all four corners.
+
+## Decision gates too slow at ss_cold
+
+U and D each drive about 20 fF of unit switch gates in both C-DAC halves and 6 fF of wire. Through the kit's nand3_1 the dacctl bench took 398 ps from OU to U at tt, and at ss_cold U did not reach half supply within a 350 ps OU pulse. In a converter run at ss_cold U followed OU by 0.4 to 0.7 ns and D followed OD by 0.3 to 0.5 ns, and a late up decision on segment 6 (OU 70 ps after DL) left the latch metastable until D rose 1.4 ns later. This is what still moved the residue before FIRE at the slow corners (timing failure notes).
+
+Fix: both set gates are built from transistors with 3 um NMOS, three times the kit cells, and drive the lines through sg13g2_inv_4. The dacctl bench reads 152, 235, 235 and 108 ps from OU to U at tt, ss_cold, ss_hot and ff_cold, and 83 to 180 ps from OD to D.
+
