@@ -32,8 +32,8 @@ CwJOIN join 0 30f
 CRST rst 0 175f                ; seven dacctl blocks
 CCMP cmpclk 0 70f              ; seven comparator clock inputs and wire
 CCALB calb 0 8f
-CDL dl 0 35f                   ; six dacctl deadline inputs
-CDL4 dl4 0 6f
+CDL dl 0 50f                   ; six dacctl deadline inputs
+CDL4 dl4 0 9f
 CFIRE fire 0 30f               ; three VTCs
 CHOLD hold 0 25f               ; seven coarse latches and wire
 CCAP cap 0 10f                 ; capture clock of the logic
@@ -55,7 +55,7 @@ CCAP cap 0 10f                 ; capture clock of the logic
 .meas tran tfire when v(fire)='vdd/2' rise=2
 .meas tran tcap when v(cap)='vdd/2' rise=3
 .meas tran thold when v(hold)='vdd/2' rise=3
-.meas tran tcmpr when v(cmpclk)='vdd/2' fall=3
+.meas tran tcmpf when v(cmpclk)='vdd/2' fall=2
 .meas tran tdlr when v(dl)='vdd/2' fall=3
 .meas tran tfirer when v(fire)='vdd/2' fall=3
 .meas tran trstr when v(rst)='vdd/2' rise=3
@@ -72,7 +72,10 @@ CCAP cap 0 10f                 ; capture clock of the logic
 .meas tran join_ns param='(tjoin-t0)*1e9'
 .meas tran fire_ns param='(tfire-t0)*1e9'
 .meas tran cap_ps param='(tcap-tr)*1e12'
-.meas tran hold_before_reset_ps param='(min(tcmpr, tdlr)-thold)*1e12'
+.meas tran cmp_reset_ns param='(tcmpf-t0)*1e9'
+.meas tran cmp_reset_after_dl_ps param='(tcmpf-tdl)*1e12'
+.meas tran join_after_cmp_reset_ps param='(tjoin-tcmpf)*1e12'
+.meas tran hold_before_reset_ps param='(tdlr-thold)*1e12'
 .meas tran fire_after_cap_ps param='(tfirer-tcap)*1e12'
 .meas tran rst_before_smp_ps param='(tsmpr-trstr)*1e12'
 .meas tran track_ns param='(ttpr3-max(ttprr, tsmpr))*1e9'

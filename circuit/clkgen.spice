@@ -11,7 +11,7 @@ XRCBP RCB CLK VDD VDD sg13_lv_pmos w=3u l=0.13u
 * Each phase edge is an rppd and cap_cmim delay of CLK or its inverse, read by one gate.
 * The comparator, reset and track taps hang on CLK itself, because an RC stretches only
 * about 20% at the slow corners, which keeps track above 2 ns there.
-XRCMP CLK RCMP VSS rppd w=0.5u l=14u                    ; CMPCLK 0.3 ns after the sampling edge
+XRCMP CLK RCMP VSS rppd w=0.5u l=16u                    ; CMPCLK 0.45 ns (tt) after the sampling edge
 XCCMP RCMP VSS cap_cmim w=4.1u l=4.1u                   ; feeds the CMPCLK gates directly
 
 XRRES CLK RRES VSS rppd w=0.5u l=5u                     ; resets 0.3 ns after the CLK rising edge
@@ -25,17 +25,17 @@ XBTRKN BTRK RTRK VSS VSS sg13_lv_nmos w=4u l=0.13u      ; track start, drives TP
 XBTRKP BTRK RTRK VDD VDD sg13_lv_pmos w=6u l=0.13u
 
 * The deadline tap uses long-channel devices so that it stretches with the comparators.
-XRDL RCB RDL VSS rppd w=0.5u l=46u                      ; DL 0.8 ns after the sampling edge
+XRDL RCB RDL VSS rppd w=0.5u l=42u                      ; DL 1.0 ns (tt) after the sampling edge
 XCDL RDL VSS cap_cmim w=4.1u l=4.1u
-XDDLN DDL RDL VSS VSS sg13_lv_nmos w=1u l=0.4u          ; long channel for tracking
-XDDLP DDL RDL VDD VDD sg13_lv_pmos w=1.5u l=0.4u
+XDDLN DDL RDL VSS VSS sg13_lv_nmos w=2u l=0.4u          ; long channel for tracking, drives the 12 um DL stack
+XDDLP DDL RDL VDD VDD sg13_lv_pmos w=3u l=0.4u
 
-XRJN RCB RJN VSS rppd w=0.5u l=52u                      ; JOIN 60 ps after DL
+XRJN RCB RJN VSS rppd w=0.5u l=60u                      ; JOIN 40 ps (tt) after the comparator reset
 XCJN RJN VSS cap_cmim w=4.1u l=4.1u
 XDJNN DJN RJN VSS VSS sg13_lv_nmos w=1u l=0.25u         ; some tracking, light load
 XDJNP DJN RJN VDD VDD sg13_lv_pmos w=1.5u l=0.25u
 
-XRFR RCB RFR VSS rppd w=0.5u l=48u                      ; FIRE 250 ps after JOIN
+XRFR RCB RFR VSS rppd w=0.5u l=50u                      ; FIRE 290 ps (tt) after JOIN
 XCFR RFR VSS cap_cmim w=5.5u l=5.5u                     ; 45 fF keeps the resistor short
 * The FIRE tap's time constant is close to the track phase, so its node is cleared during
 * track; otherwise its start level, and FIRE, would depend on the previous cycle and the rate.
@@ -66,8 +66,8 @@ XFEP FEND DCP VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 
 * SAMPLING PHASES
 * TPR is CLK and the delayed CLK at RTRK, HOLD is CLK alone. Both pass the CLKB inverter
-* and one NOR2. HOLD closes the coarse latches 145 ps (ff_cold) to 280 ps (ss_cold) before
-* the comparator reset clears U, and opens them with the sampling edge.
+* and one NOR2. HOLD closes the coarse latches 210 ps (ff_cold) to 430 ps (ss_cold) before
+* DL falls and clears U, and opens them with the sampling edge.
 XTPN1 TPR CLKB VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2   ; 150 fF of reset gates and wire
 XTPN2 TPR BTRK VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XTPP1 TP1 CLKB VDD VDD sg13_lv_pmos w=16u l=0.13u ng=2
@@ -101,12 +101,14 @@ XRAN2 RSTA BRES VSS VSS sg13_lv_nmos w=2u l=0.13u
 XRAP1 RA1 CLKB VDD VDD sg13_lv_pmos w=8u l=0.13u        ; reset edge for DL and DL4
 XRAP2 RSTA BRES RA1 VDD sg13_lv_pmos w=8u l=0.13u
 
-* RST = NOR(JOINB, CMPCLK) falls one gate after JOIN opens, so the thresholds never reach
-* joined segments at any corner, and rises when the reset term ends CMPCLK.
+* RST = NOR(JOINB, CONV) falls one gate after JOIN opens, so the thresholds never reach
+* joined segments at any corner, and rises one gate after the reset term ends the conversion.
+XCVN CONV RSTA VSS VSS sg13_lv_nmos w=4u l=0.13u        ; 45 fF of RST gates, as CMPCLK drove them
+XCVP CONV RSTA VDD VDD sg13_lv_pmos w=2u l=0.13u        ; CONV rises long before JOIN
 XRSN1 RST JOINB VSS VSS sg13_lv_nmos w=8u l=0.13u       ; two 130 fF THR inverters and the CAL gates
-XRSN2 RST CMPCLK VSS VSS sg13_lv_nmos w=4u l=0.13u
+XRSN2 RST CONV VSS VSS sg13_lv_nmos w=4u l=0.13u
 XRSP1 RS1 JOINB VDD VDD sg13_lv_pmos w=36u l=0.13u ng=6
-XRSP2 RST CMPCLK RS1 VDD sg13_lv_pmos w=36u l=0.13u ng=6 ; rises ahead of SMP
+XRSP2 RST CONV RS1 VDD sg13_lv_pmos w=36u l=0.13u ng=6  ; rises ahead of SMP
 
 * JOIN
 * Same RC trick on CLKB for the 30 to 60 ps gap after SMP.
@@ -120,24 +122,27 @@ XJON JOIN JOINB VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2  ; 14 join gates of 8 um
 XJOP JOIN JOINB VDD VDD sg13_lv_pmos w=24u l=0.13u ng=4  ; closes the join switches in 50 ps
 
 * COMPARATOR CLOCKS
-* CMPCLK = NOR(RCMP, RSTA): the rising edge follows the comparator tap alone, and the
-* common reset term ends it.
+* CMPCLK = NOR(RCMP, RSTA, DL): the rising edge follows the comparator tap alone, and the
+* deadline ends it. The segment decisions are latched once DL is high, so the comparators
+* reset before the join and their input channels leave the segment top plates.
 XCMN1 CMPCLK RCMP VSS VSS sg13_lv_nmos w=3u l=0.13u
-XCMN2 CMPCLK RSTA VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2   ; quick reset edge, RST follows it
-XCMP1 CM1 RCMP VDD VDD sg13_lv_pmos w=14u l=0.13u ng=2    ; six comparator clocks, 66 fF in 40 ps
-XCMP2 CMPCLK RSTA CM1 VDD sg13_lv_pmos w=14u l=0.13u ng=2
+XCMN2 CMPCLK RSTA VSS VSS sg13_lv_nmos w=2u l=0.13u      ; holds the reset through track
+XCMN3 CMPCLK DL VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2  ; wins over the stack once DL is half way up
+XCMP1 CM1 RCMP VDD VDD sg13_lv_pmos w=21u l=0.13u ng=3   ; three in series, seven comparator clocks in 40 ps
+XCMP2 CM2 RSTA CM1 VDD sg13_lv_pmos w=21u l=0.13u ng=3
+XCMP3 CMPCLK DL CM2 VDD sg13_lv_pmos w=21u l=0.13u ng=3
 
 * DEADLINE AND FIRE
 XDLN1 DL DDL VSS VSS sg13_lv_nmos w=1u l=0.13u          ; RSTA sets the falling edge
-XDLN2 DL RSTA VSS VSS sg13_lv_nmos w=2u l=0.13u         ; 35 fF reset edge
-XDLP1 DL1 DDL VDD VDD sg13_lv_pmos w=6u l=0.13u         ; six dacctl inputs
-XDLP2 DL RSTA DL1 VDD sg13_lv_pmos w=6u l=0.13u
+XDLN2 DL RSTA VSS VSS sg13_lv_nmos w=2u l=0.13u         ; a slow fall only lengthens the hold of C
+XDLP1 DL1 DDL VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2  ; six dacctl inputs and the CMPCLK gate, 90 fF
+XDLP2 DL RSTA DL1 VDD sg13_lv_pmos w=12u l=0.13u ng=2
 XD4N1 DL4 DDL VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XD4N2 DL4 RSTA VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XD4N3 DL4 CAL VSS VSS sg13_lv_nmos w=0.5u l=0.13u       ; static CAL hold
-XD4P1 D41 DDL VDD VDD sg13_lv_pmos w=1.5u l=0.13u       ; one dacctl input
-XD4P2 D42 RSTA D41 VDD sg13_lv_pmos w=1.5u l=0.13u
-XD4P3 DL4 CAL D42 VDD sg13_lv_pmos w=1.5u l=0.13u
+XD4P1 D41 DDL VDD VDD sg13_lv_pmos w=2.5u l=0.13u       ; one dacctl input, as fast as DL
+XD4P2 D42 RSTA D41 VDD sg13_lv_pmos w=2.5u l=0.13u
+XD4P3 DL4 CAL D42 VDD sg13_lv_pmos w=2.5u l=0.13u
 * FIRE = !(FEND + DFR*CKF). The FIRE tap sets it, CKF holds it over the CLK rising edge
 * and FEND ends it with CAP. At the CLK rising edge CKF falls one gate after CLK, well
 * before DFR rises behind the discharge of RFR through XFRC, so FIRE does not dip.

@@ -41,3 +41,19 @@ Fix: an NMOS clears the tap node during track, and the resistor was shortened to
 The C-DAC first gated SMP with CAL through a sg13g2_nor2_1 in front of the bootstraps. The bootstraps return their gate charge through SMP, and the small NOR let VG fall over 1.5 ns at ss_hot, while the reference switches were already on.
 
 Fix: CAL is gated inside the SMP driver (a third series device in its NAND), so the 16 um driver sinks the gate charge directly.
+
+## Comparator reset at the deadline
+
+The comparators now reset when DL rises, before the join. DL rises over about 200 ps behind its RC tap, and two inverters placed between DL and the CMPCLK gate, to keep its 30 fF off DL, only switched when DL was 0.65 V high and put the reset 125 to 180 ps after DL at tt. Driven from DL directly, the reset came 94 ps after DL with a 4 um pull-down, and the extra load moved DL from 0.96 to 1.02 ns.
+
+Fix: DL itself pulls CMPCLK down through 12 um, with the DL driver and its tap inverter twice as wide and the deadline tap shortened to bring DL back. JOIN moved 70 ps later and FIRE 45 ps later, so the reset still comes ahead of the join. The clkgen bench gives the edges below (ns after the sampling edge).
+
+| corner | CMPCLK | DL | comparator reset | JOIN | FIRE |
+|---|---|---|---|---|---|
+| tt | 0.45 | 1.00 | 1.05 | 1.08 | 1.37 |
+| ss_cold | 0.67 | 1.29 | 1.38 | 1.49 | 1.91 |
+| ss_hot | 0.62 | 1.27 | 1.36 | 1.42 | 1.83 |
+| ff_cold | 0.34 | 0.80 | 0.84 | 0.85 | 1.04 |
+
+RST followed the end of CMPCLK before, so it now takes the reset term through an inverter of its own (CONV), and still rises 77 to 106 ps ahead of SMP. Track is unchanged (1.99 ns at ss_cold, 2.13 ns at tt), and the block draws 546 uW at tt instead of 503 uW.
+
