@@ -3,15 +3,17 @@
 
 * CLOCK INVERTER
 XCKN CLKB CLK VSS VSS sg13_lv_nmos w=3.5u l=0.13u      ; fast CLKB fall starts the preamp early
-XCKP CLKB CLK VDD VDD sg13_lv_pmos w=1.12u l=0.13u     ; reset edge is not critical
+XCKP CLKB CLK VDD VDD sg13_lv_pmos w=3u l=0.13u        ; reset within 100 ps of the deadline
 
 * PREAMP
 * Both drains end at VDD with the tail on, so the input pair leaves equal charge on both plates.
 XTA TA CLKB VDD VDD sg13_lv_pmos w=8u l=0.13u          ; keeps TA within 0.1 V of VDD
 XINP FP INP TA VDD sg13_lv_pmos w=10u l=0.35u          ; area and length set the 2.6 mV pair mismatch
 XINM FM INM TA VDD sg13_lv_pmos w=10u l=0.35u
-XRFP FP CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u       ; holds FP at VSS in reset only
-XRFM FM CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* The reset must drain the input pair's channel through FP and FM before the join, because
+* a comparator still on at FIRE loads each top plate with about 28 fF more than in reset.
+XRFP FP CLKB VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XRFM FM CLKB VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 
 * LATCH
 * FP and FM start at VSS, so the latch stays off until the preamp has integrated to Vtn.

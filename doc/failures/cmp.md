@@ -39,3 +39,10 @@ The input channels form when the preamp tail rises, and the cmp_block bench read
 Tried: a PMOS dummy channel on each input with its source and drain on CLKB, inverted in reset and emptied as CLKB falls, while the input channel fills. With 7 um by 0.35 um the kick fell to 36 mV at tt and 22 mV at ss_cold, and the decision time for 1 mV fell from 392 to 379 ps at tt and from 721 to 659 ps at ss_cold. Without mismatch the offsets fell to -6.7, -4.4, -0.5, -0.5, +1.2, +1.9 and +4.1 mV at tt and to -19.9, -14.0, -4.0, -0.6, +1.1, +5.4 and +9.5 mV at ss_cold. But the 20-sample run at tt spread by 8.4 mV rms about those values and reached +26.7 mV (comparator 7), beyond the 25 mV limit, because each dummy's own threshold mismatch returns an unequal charge. The dummies also added 10 fF to each input in evaluation, and alpha fell from 0.42 to 0.395.
 
 Not kept. The kick must shrink rather than be cancelled by another mismatched device (a smaller or precharged tail node, design review R26).
+
+## Reset too slow to take the input channels off the plates
+
+With the comparators reset at the deadline, alpha rose only from 0.424 to 0.435 on the short ramp at tt. The reset was still running at FIRE: CLKB rose through a 1.12 um PMOS, and the 0.5 um reset devices on FP and FM had to sink the tail node's charge through the input pair, so the tail node was still 0.85 V at FIRE and reached its reset level near 0.7 V only 0.5 ns after CMPCLK fell.
+
+Fix: a 3 um CLKB pull-up and 1.5 um reset devices on FP and FM. Alpha is then 0.459 at tt. The extra drain on FP and FM costs decision time, 392 to 404 ps at tt and 721 to 742 ps at ss_cold for 1 mV in the cmp_block bench.
+
