@@ -15,6 +15,7 @@ LEVEL = 0.55                        # latch common mode, in VDD, at the first re
 SWING = 0.35                        # latch difference, in VDD, that ends the final read
 LATE_STEP = 1.40e-9                 # after the spacer's sampling edge
 RECORD = "latch.txt"
+CLOCK = "v(xfront.cmpclk)"
 
 # CONVERSIONS
 # 0 unread, 1 to 7 first round at the nominal thresholds, 8 spacer, 9 to 15 second round
@@ -118,7 +119,7 @@ def placement(setting, timing):
 
 def deck(setting, timing):
     stop = timing.sampling(COUNT - 1) + GRID[1] + 50e-12
-    saved = " ".join(node for j in range(1, 8) for node in latch_nodes(j))
+    saved = " ".join([node for j in range(1, 8) for node in latch_nodes(j)] + [CLOCK])
     lines = [f"coarse comparator offsets at {setting.corner}", *converter.includes(setting),
              *converter.supplies(setting.vdd), *timing.clock(setting.vdd), *converter.front_controls(setting),
              *drive(timing), *converter.front_instance(), *grid(timing), converter.COARSE_OPTIONS,
@@ -137,10 +138,19 @@ def read_delay(record, timing, j, vdd):
     time point. With mismatch the zero of the latch difference still moved by up to
     3 mV for 100 ps after LEVEL, as the cross-coupled PMOS pair took over, and the
     zero at the end of the read agreed with a bisection on the decisions at OPTIONS
-    within 1 mV."""
+    within 1 mV.
+
+    The comparators reset at the deadline, before the end of the grid, and the reset
+    pulls both latch nodes up at once, so the read also ends where the comparator clock
+    of either conversion starts to fall (0.9 VDD)."""
     xp, xm = (record[node] for node in latch_nodes(j))
     first, second = timing.sampling(FIRST[j - 1]), timing.sampling(SECOND[j - 1])
     delays = np.arange(GRID[0], GRID[1], 1e-12)
+    for start in (first, second):
+        clock = np.interp(start + delays, record.scale, record[CLOCK])
+        reset = np.flatnonzero((clock < 0.9 * vdd) & (np.arange(delays.size) > np.argmax(clock > 0.9 * vdd)))
+        if reset.size:
+            delays = delays[:reset[0]]
     common = np.interp(first + delays, record.scale, (xp + xm) / 2)
     below = np.flatnonzero(common < LEVEL * vdd)
     if not below.size or below[0] == 0:
