@@ -40,5 +40,11 @@ Fix: U = OU·EN·!D + DL·U, as a transistor gate beside the D gate, so both dec
 
 U and D each drive about 20 fF of unit switch gates in both C-DAC halves and 6 fF of wire. Through the kit's nand3_1 the dacctl bench took 398 ps from OU to U at tt, and at ss_cold U did not reach half supply within a 350 ps OU pulse. In a converter run at ss_cold U followed OU by 0.4 to 0.7 ns and D followed OD by 0.3 to 0.5 ns, and a late up decision on segment 6 (OU 70 ps after DL) left the latch metastable until D rose 1.4 ns later. This is what still moved the residue before FIRE at the slow corners (timing failure notes).
 
-Fix: both set gates are built from transistors with 3 um NMOS, three times the kit cells, and drive the lines through sg13g2_inv_4. The dacctl bench reads 152, 235, 235 and 108 ps from OU to U at tt, ss_cold, ss_hot and ff_cold, and 83 to 180 ps from OD to D.
+Fix: both set gates are built from transistors with 3 um NMOS, three times the kit cells, and drive the lines through sg13g2_inv_4. The dacctl bench read 152, 235, 235 and 108 ps from OU to U at tt, ss_cold, ss_hot and ff_cold, and 83 to 180 ps from OD to D.
+
+## Late down decision on top of a held up decision
+
+A comparator still undecided at the deadline is now reset there, and the reset itself can resolve its latch. In a three-sample run at ss_cold, comparator 6 with +164 mV at the input (its threshold plus about its systematic offset) stayed undecided through DL, and its OD rose to full swing 0.17 ns after CMPCLK fell, then returned with the reset. There D had already been forced and nothing went wrong. But D was OD·EN + DL·!U, so a late OD would set D even where U was held, and with both set the A unit's bottom plate sits between VRT and VRB. On the short ramp at ss_cold the same sample read a residue of -2.6 mV where 24 mV belonged, which fits that state, and the fitted alpha fell to 0.285.
+
+Fix: D = (OD·EN + DL)·!U, so U locks out both ways. The dacctl bench gained a case (an up decision, then a down pulse while DL is high), which the earlier gate fails and this one meets. The set delays are 155 ps (OU to U) and 139 ps (OD to D) at tt and 240 and 215 ps at ss_cold.
 
