@@ -30,7 +30,7 @@ CwSMPB smpb 0 20f
 XJOIN vcm join vcm 0 sg13_lv_nmos w=2u l=0.13u m=14
 CwJOIN join 0 30f
 CRST rst 0 175f                ; seven dacctl blocks
-CCMP cmpclk 0 70f              ; seven comparator clock inputs and wire
+CCMP cmpclk 0 90f              ; seven comparator clock inputs and wire
 CCALB calb 0 8f
 CDL dl 0 50f                   ; six dacctl deadline inputs
 CDL4 dl4 0 9f

@@ -11,7 +11,7 @@ XRCBP RCB CLK VDD VDD sg13_lv_pmos w=3u l=0.13u
 * Each phase edge is an rppd and cap_cmim delay of CLK or its inverse, read by one gate.
 * The comparator, reset and track taps hang on CLK itself, because an RC stretches only
 * about 20% at the slow corners, which keeps track above 2 ns there.
-XRCMP CLK RCMP VSS rppd w=0.5u l=16u                    ; CMPCLK 0.45 ns (tt) after the sampling edge
+XRCMP CLK RCMP VSS rppd w=0.5u l=15u                    ; CMPCLK 0.45 ns (tt) after the sampling edge
 XCCMP RCMP VSS cap_cmim w=4.1u l=4.1u                   ; feeds the CMPCLK gates directly
 
 XRRES CLK RRES VSS rppd w=0.5u l=5u                     ; resets 0.3 ns after the CLK rising edge
