@@ -50,10 +50,10 @@ Fix: DL itself pulls CMPCLK down through 12 um, with the DL driver and its tap i
 
 | corner | CMPCLK | DL | comparator reset | JOIN | FIRE |
 |---|---|---|---|---|---|
-| tt | 0.45 | 1.00 | 1.05 | 1.08 | 1.37 |
-| ss_cold | 0.67 | 1.29 | 1.38 | 1.49 | 1.91 |
-| ss_hot | 0.62 | 1.27 | 1.36 | 1.42 | 1.83 |
+| tt | 0.46 | 1.00 | 1.06 | 1.08 | 1.37 |
+| ss_cold | 0.67 | 1.29 | 1.39 | 1.49 | 1.91 |
+| ss_hot | 0.63 | 1.26 | 1.36 | 1.42 | 1.83 |
 | ff_cold | 0.34 | 0.80 | 0.84 | 0.85 | 1.04 |
 
-RST followed the end of CMPCLK before, so it now takes the reset term through an inverter of its own (CONV), and still rises 77 to 106 ps ahead of SMP. Track is unchanged (1.99 ns at ss_cold, 2.13 ns at tt), and the block draws 546 uW at tt instead of 503 uW.
+RST followed the end of CMPCLK before, so it now takes the reset term through an inverter of its own (CONV), and still rises 77 to 106 ps ahead of SMP. Track is unchanged (1.99 ns at ss_cold, 2.13 ns at tt), and the block draws 551 uW at tt instead of 503 uW.
 

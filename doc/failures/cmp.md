@@ -44,5 +44,4 @@ Not kept. The kick must shrink rather than be cancelled by another mismatched de
 
 With the comparators reset at the deadline, alpha rose only from 0.424 to 0.435 on the short ramp at tt. The reset was still running at FIRE: CLKB rose through a 1.12 um PMOS, and the 0.5 um reset devices on FP and FM had to sink the tail node's charge through the input pair, so the tail node was still 0.85 V at FIRE and reached its reset level near 0.7 V only 0.5 ns after CMPCLK fell.
 
-Fix: a 3 um CLKB pull-up and 1.5 um reset devices on FP and FM. Alpha is then 0.459 at tt. The extra drain on FP and FM costs decision time, 392 to 404 ps at tt and 721 to 742 ps at ss_cold for 1 mV in the cmp_block bench.
-
+Fix: a 3 um CLKB pull-up and 1.5 um reset devices on FP and FM. Alpha is then 0.458 at tt. The extra drain on FP and FM costs decision time, 392 to 404 ps at tt and 721 to 742 ps at ss_cold for 1 mV in the cmp_block bench. With 1 um reset devices the cost fell to 399 and 733 ps and alpha at tt was 0.457, but at ss_cold the residue moved by 1.25 LSB in the 100 ps before FIRE instead of 0.1 to 0.2 LSB, so 1.5 um was kept.
