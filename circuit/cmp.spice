@@ -10,7 +10,7 @@ XCKP CLKB CLK VDD VDD sg13_lv_pmos w=3u l=0.13u        ; reset within 100 ps of 
 XTA TA CLKB VDD VDD sg13_lv_pmos w=8u l=0.13u          ; keeps TA within 0.1 V of VDD
 XINP FP INP TA VDD sg13_lv_pmos w=10u l=0.35u          ; area and length set the 2.6 mV pair mismatch
 XINM FM INM TA VDD sg13_lv_pmos w=10u l=0.35u
-* The reset must drain the input pair's channel through FP and FM before the join, because
+* The reset must drain the input pair's channel through FP and FM before FIRE, because
 * a comparator still on at FIRE loads each top plate with about 28 fF more than in reset.
 XRFP FP CLKB VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 XRFM FM CLKB VSS VSS sg13_lv_nmos w=1.5u l=0.13u
