@@ -3,8 +3,8 @@ Design review
 
 The design review of the plan, held before design work, gave findings R1 to
 R13, and a second reading of the plan added four cases (R14 to R17). Findings
-R18 to R21 were met while the circuits were built, and R22 to R26 come from a
-review of the first transistor cut. Each row names the test or
+R18 to R21 were met while the circuits were built, R22 to R26 come from a
+review of the first transistor cut, and R27 was met while repairing it. Each row names the test or
 run that checks it. A status of *open* means the run exists and does not pass
 yet, and *pending* means the part it needs is not built. The figures behind
 each status are in the README's results table and in signoff/pending.
@@ -84,7 +84,8 @@ each status are in the README's results table and in signoff/pending.
      - serious
      - Load table for C_top, alpha at least 0.45.
      - alpha printed by the ramp bench
-     - open: alpha 0.43 at tt, 0.40 at ff_cold
+     - open: alpha 0.459 at tt and 0.426 at ff_cold on the 16-sample list,
+       with the comparators reset before the join (R24)
    * - R9
      - Clock insertion and a three-gate dacctl push the conversion past
        2.4 ns at ss_hot.
@@ -191,43 +192,61 @@ each status are in the README's results table and in signoff/pending.
        but the fine stage needs about 1.75 ns after FIRE, so F is captured
        before the latches decide.
      - serious
-     - Give the fine stage more of the period: a later capture with C held,
-       the fine resets after it during track, a faster VTC.
-     - ramp at ss_cold and ss_hot, capture_margin at every corner, clkgen
-       bench
-     - open: a later CAP with C latched was simulated on a 16-sample list
-       and is not in the circuit yet (timing failure notes)
+     - CAP from an RC tap late in the track phase, FIRE held over the CLK
+       rising edge until CAP, C held in a latch in each dacctl.
+     - ramp at every corner (capture_margin), clkgen bench
+     - fixed: capture margin 0.58 ns (ss_cold) to 1.68 ns (ff_cold) on the
+       16-sample list; see the README for the CI ramps
    * - R23
      - The NMOS boost pair leaves subthreshold only in the last 80 mV before
        the output trips, so it adds about 8% of gain and the planted
        boost-pair fault cannot be caught.
      - serious
-     - A cross-coupled pair that conducts through the whole ramp, sized for
-       about twice the gain, and a row of the gain with and without its tail.
-     - vtc_gain with and without the boost, tdi_interpolation
-     - open
+     - A PMOS cross-coupled pair with its own tail, released by
+       NAND(FIRE, AP, AM) when either side trips, and a row of the gain with
+       and without its tail.
+     - vtc_boost (boost_ratio), vtc_gain, tdi, the crossed boost-pair fault
+     - open: the boost gives 1.30 to 1.45 times the gain at tt and ff_cold
+       against about 2 asked; the row and the fault are in place (VTC
+       failure notes)
    * - R24
      - dacctl does not latch U, so the comparators stay in evaluation until
        after CAP and their inputs add about 61 fF each to the joined top
        plates; alpha is 0.42.
      - serious
-     - Latch U as well as D, reset the comparators at the deadline.
-     - dacctl alone, alpha printed by the ramp, vtc_offset
-     - open
+     - U and D both held while DL is high, comparators reset at the
+       deadline ahead of the join, a faster comparator reset.
+     - dacctl bench (dacctl_hold), alpha printed by the ramp
+     - fixed at tt: alpha 0.459 on the 16-sample list (0.426 at ff_cold)
    * - R25
      - Interpolator and latch mismatch of 0.19 LSB sigma per crossing fails
        model_dnl with about 89% probability.
      - serious
      - More picoseconds per LSB (R23, R24), then size the interpolator units.
      - tdi bench with mismatch at ff_cold, model_dnl
-     - open
+     - open: the gain at tt rose by 6% and alpha by 8%; the units are not
+       resized and the model is not built
    * - R26
      - The comparators' common-mode kick meets unequal switch paths, which
-       gives comparators 1 and 7 systematic offsets of -13.5 and +18.5 mV.
+       gives comparators 1 and 7 systematic offsets of -15.7 and +11.2 mV at
+       tt and -30.5 and +22.5 mV at ss_cold.
      - serious
-     - Remove the kick at its source. Dummy channels driven by CLKB halved
-       the systematic offsets but added mismatch, and wider VRT switches
-       helped only at tt; neither was kept (cmp failure notes).
+     - Remove the kick at its source. Tried and not kept: dummy channels on
+       CLKB (more mismatch), VRT switches of 7 um (offsets met, worst 15.4 mV
+       in 20 samples, but alpha fell to 0.376), drains released after the tail
+       (worst 26.4 mV in 20 samples). About 8 mV at ss_cold comes from other
+       segments switching on their own decisions (cmp failure notes).
      - cmp_block (kick_cm_mv), cmp_offset without mismatch at tt and ss_cold
-     - open: -14.5 to +9.5 mV at tt and -30.3 to +21.8 mV at ss_cold without
-       mismatch
+     - open
+   * - R27
+     - The decision latch in dacctl drove the unit switch gates straight from
+       kit nand3_1 and a22oi_1 cells, which took 0.4 to 0.7 ns at ss_cold,
+       so the segments switched after the join and the residue moved by 14
+       to 38 LSB in the 100 ps before FIRE at the slow corners.
+     - serious
+     - Transistor set gates with 3 um NMOS and inv_4 line drivers; a late
+       down decision can no longer join a held up decision.
+     - dacctl bench (dacctl_hold), residue_settling and alpha at ss_cold and
+       ss_hot
+     - fixed: residue settling 0.07 and 0.19 LSB at ss_cold and ss_hot on the
+       16-sample list (row still open at tt and ff_cold)

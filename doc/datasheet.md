@@ -19,19 +19,22 @@ One LSB is 9.375 mV. The output code is floor(Vd / LSB) + 32, clipped to 0..63, 
 
 ## Conversion timing
 
-The falling edge of CLK samples. Times are from the falling CLK edge at the clkgen input, from the clkgen bench (`signoff sim signoff/fagtwostepadc.toml clkgen`).
+The falling edge of CLK samples. Times are from the falling CLK edge at the clkgen input, from the clkgen bench on the schematic (`signoff sim signoff/fagtwostepadc.toml clkgen --corner C`, run on the design of this release).
 
-| Event after the falling CLK edge | tt | ss_cold | ss_hot | ff_cold | Unit |
+| Event | tt | ss_cold | ss_hot | ff_cold | Unit |
 |---|---|---|---|---|---|
-| comparators clocked (CMPCLK) | 0.47 | 0.67 | 0.64 | 0.34 | ns |
-| dacctl deadline (DL) | 0.96 | 1.28 | 1.27 | 0.74 | ns |
-| segments joined (JOIN) | 1.02 | 1.40 | 1.35 | 0.79 | ns |
-| VTCs fired (FIRE) | 1.32 | 1.84 | 1.77 | 1.01 | ns |
-| CAP rises, after the rising CLK edge | 92 | 134 | 138 | 65 | ps |
-| first analog reset after CAP | 0.21 | 0.30 | 0.29 | 0.15 | ns |
-| track phase | 2.13 | 1.98 | 2.03 | 2.20 | ns |
+| comparators clocked (CMPCLK) | 0.46 | 0.67 | 0.63 | 0.34 | ns |
+| dacctl deadline (DL) | 1.00 | 1.29 | 1.27 | 0.80 | ns |
+| comparators reset | 1.06 | 1.39 | 1.36 | 0.84 | ns |
+| segments joined (JOIN) | 1.08 | 1.49 | 1.42 | 0.85 | ns |
+| VTCs fired (FIRE) | 1.37 | 1.91 | 1.83 | 1.04 | ns |
+| CAP rises, after the rising CLK edge | 1.10 | 1.59 | 1.45 | 0.86 | ns |
+| FIRE ends, after CAP | 90 | 136 | 135 | 64 | ps |
+| track phase | 2.13 | 1.99 | 2.03 | 2.20 | ns |
 
-At ss_cold and ss_hot the VTCs need 1.1 to 1.3 ns after FIRE, so the fine decisions come after CAP and the converter does not work at 200 MS/s there yet.
+The fine stage runs on the VTC edges alone, so CAP comes late in the track phase and FIRE is held over the rising CLK edge until CAP. The coarse decisions are held in a latch in each dacctl from the rising CLK edge until the next sampling edge.
+
+C[1:7] and F[0:16] are valid around the rising CAP. On the 16-sample list of tests/cases/short_ramp.txt (ramp bench, schematic, no mismatch) the last of them settled at least 1.35, 0.56, 0.73 and 1.67 ns before CAP at tt, ss_cold, ss_hot and ff_cold, and none changed until at least 1.00, 1.44, 1.50 and 0.70 ns after it. The logic must capture them inside that window, 0.5 ns before to 0.7 ns after CAP.
 
 ## Transfer characteristic
 
