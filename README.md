@@ -59,7 +59,7 @@ make          # the whole converter on a 128-sample ramp at tt (about 1 to 1.5 h
 make test     # pytest, the encoder's Icarus bench, and signoff run on every configuration
 ```
 
-`make test` is what `.ci/run` calls after installing the Python packages. It runs every configuration even when one fails, prints the wall and CPU time of each `signoff run`, and ends with the core-minutes of every bench (`make cost` prints them again from the last runs). The longer sweeps are Make targets: `corners`, `ramp300`, `mismatch`, `blocks` and `power`.
+`make test` is what `.ci/run` calls after installing the Python packages. It runs every configuration even when one fails, prints the wall and CPU time of each `signoff run`, and ends with the core-minutes of every bench (`make cost` prints them again from the last runs). The longer sweeps are Make targets: `corners`, `ramp300`, `mismatch`, `blocks`, `crossed` (block benches at crossed corners, doc/crossed_corners.md) and `power`.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Every row that fails today stands in `signoff/pending` with its reason, so a run is expected to end in `SIGNOFF OPEN`, as both configurations did in the CI run of 2026-12-21.
 
@@ -78,9 +78,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Every row t
 | TRIM_LO[3:0], TRIM_MID[3:0], TRIM_HI[3:0] | input | VTC trims, code 8 neutral |
 | C[1:7] | output | coarse thermometer, valid at the rising CAP |
 | F[0:16] | output | fine thermometer, valid at the rising CAP |
-| CAP | output | capture clock for the logic, 2.5 ns after sampling |
+| CAP | output | capture clock for the logic, 0.86 ns (ff_cold) to 1.59 ns (ss_cold) after the rising CLK edge |
 
-C and F hold from the last fine decision until the first analog reset, 0.15 ns (ff_cold) to 0.30 ns (ss_cold) after CAP in the clkgen bench. The logic must capture them inside that window.
+C and F are stable from 0.5 ns before to 0.7 ns after the rising CAP at every corner (16-sample list through the ramp bench, schematic). The coarse decisions are held in a latch in each dacctl, and the first-arrival latches hold F until the VTC outputs return after FIRE ends. The logic must capture them inside that window.
 
 ## Design notes
 
@@ -89,6 +89,12 @@ The plan's references (0.5, 0.35 and 0.2 V) and a VTC common mode of 0.6 to 0.7 
 In calibration, only segment 4 is held at the neutral pattern. The other segments keep the thresholds they were given, because their comparators see inputs far from threshold and decide early.
 
 The unit bottom-plate switches are sized for equal impedance at VRT, VCM and VRB. Unequal impedances turned the comparators' common-mode kickback into differential errors of up to 31.5 mV (doc/failures/cmp.md).
+
+The fine stage runs on the VTC edges alone, so it is given the CLK rising edge and part of the track phase. CAP comes from an RC tap 0.86 to 1.59 ns after the rising CLK edge, FIRE is held until CAP, and each dacctl keeps its coarse decision in a latch until the next sampling edge (doc/failures/timing.md).
+
+dacctl holds both segment decisions while the deadline DL is high, so the comparators reset at the deadline, ahead of the join, and their input channels leave the joined top plates. Its set gates are transistor gates with 3 um NMOS that drive the unit switch lines through inv_4. The kit's nand3_1 and a22oi_1 took 0.4 to 0.7 ns to switch those lines at ss_cold, so the segments switched after the join (doc/failures/cdac.md).
+
+Each VTC has a PMOS cross-coupled boost pair on its own mirrored tail, which is switched off as soon as either output trips, so the lagging edge always arrives. It gives 1.30 to 1.45 times the gain at tt and ff_cold, less than the twofold aimed at (doc/failures/vtc.md).
 
 Each design failure met so far has a short note in `doc/failures/`. The design review table is `doc/design_review.rst`.
 
