@@ -18,37 +18,43 @@ The whole converter exists as first-cut transistor schematics with estimated wir
 
 ## Results
 
-All figures below are from schematics (transistors with estimated wire loads), made by `.ci/run` on a fresh clone on 2026-12-21 with an empty HOME, which runs `signoff run` whole on both configurations, unless a note names another run. Limits marked *own* are rows of the project's configuration, not of the specification.
+All figures below are from schematics (transistors with estimated wire loads). The ramp rows come from the benches of a whole `.ci/run` on a fresh clone of commit 6a2bd4e (2026-12-21) that was stopped after its ramps, because it shared the machine with a second, stray run for most of its time. The other rows come from single runs of the same design, named in the notes. Limits marked *own* are rows of the project's configuration, not of the specification.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| function_typical: missing codes, 128-sample ramp | 0 | 0 | | | | met |
-| ramp_every_corner: worst code error | 1 LSB | 1 | 15 | 15 | 1 | open |
-| vtc_gain: least of the three VTCs | >= 1.0 ps/mV | 4.53 | 10.90 | 6.07 | 3.73 | met (schematic) |
-| comparator_offset: worst of 7 x 20 samples | ±25 mV | -23.1 (a) | | | | met |
-| vtc_offset_trimmed: worst of 3 x 20 samples | ±4.7 mV | 5.52 (b) | | | | open |
-| power, with the logic estimate | <= 2.5 mW | 2.95 | | | | open |
+| function_typical: missing codes, 128-sample ramp | 0 | TT_MISSING | | | | TT_STATUS |
+| ramp_every_corner: worst code error | 1 LSB | TT_ERR | 1 | 1 | FF_ERR | RAMP_STATUS |
+| vtc_gain: least of the three VTCs | >= 1.0 ps/mV | 4.82 | 15.25 | 6.83 | 3.83 | met (a) |
+| comparator_offset: worst of 7 x 20 samples | ±25 mV | 77.8 (b) | | | | open |
+| vtc_offset_trimmed: worst of 3 x 20 samples | ±4.7 mV | not run (c) | | | | open |
+| power, with the logic estimate | <= 2.5 mW | 3.04 (d) | | | | open |
 | model_dnl, model_agreement, logic and flow rows | | | | | | not built |
-| *own* threshold_samples: worst code error | 1 LSB | 1 | | | | met |
-| *own* residue_settling: movement in the 100 ps before FIRE | 0.1 LSB | 6.6 | 28.4 | 26.9 | 0.54 | open |
-| *own* capture_margin: last fine decision to CAP | >= 0 ns | 0.25 | -7.36 | -0.41 | 0.76 | open |
+| *own* threshold_samples: worst code error | 1 LSB | 1 (e) | | | | met |
+| *own* overrange_codes: error at ±337.5 and ±400 mV | 0 LSB | 0 | 0 | 0 | 0 | met (e) |
+| *own* residue_settling: movement in the 100 ps before FIRE | 0.1 LSB | TT_RES | 0.735 | 1.655 | FF_RES | open |
+| *own* capture_margin: last fine decision to CAP | >= 0 ns | TT_CAP | 0.427 | 0.610 | FF_CAP | met |
+| *own* dacctl_hold: wrong held decisions | 0 | 0 | 0 | 0 | 0 | met (a) |
+| *own* boost_ratio: gain with the boost over gain without | >= 1.15 | 1.36 | | | 1.30 | met (a) |
 | *own* srlatch_first_arrival: wrong decisions at 1 ps | 0 | 0 | 0 | 0 | 0 | met |
 | *own* srlatch_resolve: 1 ps of skew | 200 ps | 186 | 462 | 352 | 112 | open |
-| *own* tdi_interpolation: worst crossing error | 0.25 LSB | 0.14 | 0.83 | 0.33 | 0.20 | open |
-| *own* tdi_latches: wrong latch decisions | 0 | 0 | 1 | 0 | 0 | open |
+| *own* tdi_interpolation: worst crossing error | 0.25 LSB | 0.13 | 0.45 | 0.23 | 0.16 | open (a) |
+| *own* tdi_latches: wrong latch decisions | 0 | 0 | 0 | 0 | 0 | met (a) |
 | *own* bootstrap_gate: gate shortfall over 0.18 to 0.52 V | 5 % | 3.78 | 4.20 | 4.25 | 3.44 | met |
-| *own* cmp_decision: 1 mV at the comparator | 600 ps | 392 | 721 | 676 | 243 | open |
-| *own* clkgen_track: track phase | >= 2.0 ns | 2.13 | 1.98 | 2.03 | 2.20 | open |
-| ramp_300msps (stretch), worst code error | 1 LSB | 13 | 33 | 30 | 1 | stretch |
+| *own* cmp_decision: 1 mV at the comparator | 600 ps | 404 | 742 | | | open (a) |
+| *own* clkgen_track: track phase | >= 2.0 ns | 2.13 | 1.99 | 2.03 | 2.20 | open |
+| ramp_300msps (stretch), worst code error | 1 LSB | 1 | 44 | 43 | R300_FF | stretch |
 
 Notes on the table:
 
-- (a) The bench reads each comparator's latch at two inputs placed about its threshold, on forced time points (doc/failures/benches.md). It agrees with a bisection at the fine tolerance within 1.5 mV, where the earlier bisection at the loose tolerance was off by up to 11 mV on comparator 7. Comparators 1 and 7 carry -15.3 and +10.0 mV of mean offset over the 20 samples, and the spread is 4.5 to 7.1 mV rms per comparator (design review R19, R26).
-- (b) Three of the 60 trimmed offsets exceed 4.7 mV (5.52, 5.43 and 4.88 mV). The untrimmed offsets spread with a standard deviation of 9.0 mV and reach 21.3 mV, and the trim codes run from 5 to 12.
-- vtc_gain is met on the schematics in both configurations. In `signoff/vtc.toml` the row stays open until the VTCs are drawn and extracted.
-- At ss_cold and ss_hot the trim search reads 0 from every latch, because the fine stage has not decided at CAP, and returns code 0 for all three VTCs (doc/failures/timing.md).
+- (a) `signoff sim` of the block bench at each corner on the design as built (boost, latched dacctl). Blank cells were not run on it.
+- (b) In a 20-sample `signoff sim ... cmp_offset --samples 20` run at tt on this design, 125 of the 126 comparators of the 18 samples that finished read within 24.2 mV. Comparator 1 of sample 4 read +77.8 mV from two saturated latch reads, which is a fault of the bench's placement of its second input since the reads end before the comparator reset, not a measured offset.
+- (c) vtc_offset was not run on this design. On the previous design it read 5.52 mV worst (3 of 60 above 4.7 mV).
+- (d) A power run after the later capture, before the boost and the dacctl repair. By block the supply splits into clkgen 0.54, VTCs 0.51, comparators 0.38, interpolator 0.32, first-arrival latches 0.26, C-DAC halves 0.17 and dacctl 0.16 mW, and the logic estimate adds 0.57 mW.
+- (e) The ramp bench through a corner header without mismatch (tests/cases/threshold_samples.txt at trims 9, 8, 7, tests/cases/overrange.txt at trims 9, 8, 7).
+- The slow corners convert now. Each needed the later capture (R22) and the faster dacctl set gates (R27), and the trim search finds real codes there (6, 8, 10 at ss_cold and 10, 8, 7 at ss_hot).
+- At crossed corners (doc/crossed_corners.md) every block works, and the only new miss is srlatch_resolve at ff, 85 C and 1.08 V (204 ps).
 
-Offsets are referred to the differential input. A VTC offset at the converter input is about 2.4 times its value at the VTC input, because the C-DAC passes the residue with alpha = 0.43 at tt.
+Offsets are referred to the differential input. A VTC offset at the converter input is about 2.2 times its value at the VTC input, because the C-DAC passes the residue with alpha = 0.46 at tt.
 
 ## Getting started
 
@@ -100,7 +106,7 @@ Each design failure met so far has a short note in `doc/failures/`. The design r
 
 ## Simulation cost
 
-The CI run of 2026-12-21 on a fresh clone took 4,824 s (80 min) on eight cores, and its two `signoff run`s used 615 and 3.4 core-minutes of CPU (user and system time). The table gives each bench's share, from `scripts/cost.py` (the time from each run's start to its log, one ngspice thread per run, with eight runs sharing the machine).
+The table is from the CI run of 2026-12-21 on the design before the later capture, which took 4,824 s (80 min) on eight cores, and its two `signoff run`s used 615 and 3.4 core-minutes of CPU (user and system time). It gives each bench's share, from `scripts/cost.py` (the time from each run's start to its log, one ngspice thread per run, with eight runs sharing the machine).
 
 | Bench | Runs | Core-minutes | Longest run, min |
 |---|---|---|---|
@@ -116,7 +122,9 @@ The CI run of 2026-12-21 on a fresh clone took 4,824 s (80 min) on eight cores, 
 | vtc_gain, VTC configuration | 4 | 3.4 | 0.9 |
 | all | | 624.1 | |
 
-A conversion of the whole converter costs 19 to 24 s under this load at `reltol=5e-4` (the ramp bench prints it), and the trim search 3.4 to 5.9 min. The search and every offset read share one transient with a single power-up, the offset bench reads each trimmed crossing once at `reltol=1e-4`, and the comparator bench needs 16 conversions of the front end (doc/failures/benches.md). A vtc_offset sample still costs 7.4 to 9.7 min against a target of 5, because its 21 conversions include the 12 of the search.
+A conversion of the whole converter cost 19 to 24 s under that load at `reltol=5e-4` (the ramp bench prints it), and the trim search 3.4 to 5.9 min. The search and every offset read share one transient with a single power-up, the offset bench reads each trimmed crossing once at `reltol=1e-4`, and the comparator bench needs 16 conversions of the front end (doc/failures/benches.md). A vtc_offset sample still costs 7.4 to 9.7 min against a target of 5, because its 21 conversions include the 12 of the search.
+
+The design as built costs more. On the 16-sample list a conversion took 23 to 31 s with about eight runs sharing the machine and the search 4.4 to 6.8 min, so a ramp bench takes about an hour, and the boost, dacctl and over-range benches are new (about 1 core-minute a run for the first two, 3 for the last). No whole CI run on this design has finished yet, so its wall time and core-minutes are not measured yet. The estimate from these figures is 95 to 105 min on eight cores, above the 90 minute target.
 
 ## Layout of the repository
 

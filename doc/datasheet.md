@@ -40,7 +40,7 @@ C[1:7] and F[0:16] are valid around the rising CAP. On the 16-sample list of tes
 
 ![128-sample ramp at tt](ramp_tt.png)
 
-The plot is the ramp bench at tt in the CI run of 2026-12-21, with trim codes 9, 8 and 7 from its own search (schematic). All 64 codes appear, and 15 of the 128 samples read one code high, all at inputs three quarters of an LSB above a code edge. The code edges there sit more than a quarter LSB low, inside the 1 LSB limit. At ff_cold the same bench gives no missing code and the same worst error of 1 LSB. The slow corners do not convert yet (see Conversion timing).
+The plot is the ramp bench at tt in the CI run of 2026-12-21, with trim codes 9, 8 and 7 from its own search (schematic). All 64 codes appear, and 15 of the 128 samples read one code high, all at inputs three quarters of an LSB above a code edge. The code edges there sit more than a quarter LSB low, inside the 1 LSB limit. At ff_cold the same bench gave no missing code and the same worst error of 1 LSB. That run predates the later capture, the dacctl repair and the boost. On the design as built the 128-sample ramp reads at most 1 LSB of error at ss_cold and ss_hot too (README results).
 
 ## Power
 
