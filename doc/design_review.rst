@@ -60,7 +60,8 @@ each status are in the README's results table and in signoff/pending.
      - Budget at the converter input; cmp_offset moves Vd through the front
        end and reads each comparator's latch at two placed inputs.
      - cmp_offset, 20 samples
-     - met: 23.1 mV worst in 20 samples at tt
+     - open: 139 of 140 reads within 24.2 mV in 20 samples at tt, one
+       misread from saturated latch reads (bench failure notes)
    * - R6
      - A comparator with zero input resolves late and the VTCs fire on a
        half-switched DAC.

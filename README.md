@@ -47,7 +47,7 @@ All figures below are from schematics (transistors with estimated wire loads). T
 Notes on the table:
 
 - (a) `signoff sim` of the block bench at each corner on the design as built (boost, latched dacctl). Blank cells were not run on it.
-- (b) In a 20-sample `signoff sim ... cmp_offset --samples 20` run at tt on this design, 125 of the 126 comparators of the 18 samples that finished read within 24.2 mV. Comparator 1 of sample 4 read +77.8 mV from two saturated latch reads, which is a fault of the bench's placement of its second input since the reads end before the comparator reset, not a measured offset.
+- (b) In a 20-sample `signoff sim ... cmp_offset --samples 20` run at tt on this design, 139 of the 140 comparator reads fell within 24.2 mV (means -11.4 mV for comparator 1 and +10.0 mV for comparator 7). Comparator 1 of sample 4 read +77.8 mV from two saturated latch reads, which is a fault of the bench's placement of its second input since the reads end before the comparator reset, not a measured offset.
 - (c) vtc_offset was not run on this design. On the previous design it read 5.52 mV worst (3 of 60 above 4.7 mV).
 - (d) A power run after the later capture, before the boost and the dacctl repair. By block the supply splits into clkgen 0.54, VTCs 0.51, comparators 0.38, interpolator 0.32, first-arrival latches 0.26, C-DAC halves 0.17 and dacctl 0.16 mW, and the logic estimate adds 0.57 mW.
 - (e) The ramp bench through a corner header without mismatch (tests/cases/threshold_samples.txt at trims 9, 8, 7, tests/cases/overrange.txt at trims 9, 8, 7).

@@ -57,3 +57,9 @@ The bench now runs eight measured conversions in one transient, two about each c
 At `reltol=2e-3 trtol=20` the solver crossed each latch regeneration in two or three steps, so the bisection read comparator 7 at +18.5 mV without mismatch, where the same bisection at `reltol=5e-4 trtol=7` reads +9.5 mV, and on mismatch samples comparator 7 was off by -7 to +11 mV. The same coarse steps through the comparator reset left the latch's NP and NM 8 mV apart instead of 1.5 mV, which moved each next threshold by about 1.3 mV. At ss_cold the first conversion after the warm-up left comparator 1's latch 0.28 V away from where it sat one conversion later.
 
 Fix: the offset bench forces breakpoints every 50 ps through each evaluation it reads and every 100 ps through each reset, starts with a conversion that is not read, and reads the latch difference (XP - XM) of two conversions per comparator, the second placed at the estimate from the first. It agrees with the fine-tolerance bisection within 1.5 mV on three mismatch samples and without mismatch, at 16 conversions and about 1.6 core-minutes per sample against 52 conversion-equivalents and 6.4 core-minutes. `.option klu` stopped this bench on a singular matrix and is not used.
+
+## Comparator read from two saturated latches
+
+With the comparators reset at the deadline, cmp_offset ends each read before CMPCLK starts to fall, 0.79 to 0.87 ns after sampling at tt. In a 20-sample run at tt on that design, comparator 1 of sample 4 had already regenerated fully at its first input: the latch read -422 mV at the threshold, so the second input was placed only 0.9 mV away and read -417 mV, and the line through the two points crossed zero at +77.8 mV. The other 139 reads lay within 24.2 mV.
+
+Not fixed yet. The second input must be placed from a read that is not saturated, or the read taken earlier for a comparator whose latch has settled, and a pair of saturated reads must fail the run rather than give a figure.
