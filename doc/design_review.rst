@@ -196,8 +196,8 @@ each status are in the README's results table and in signoff/pending.
      - CAP from an RC tap late in the track phase, FIRE held over the CLK
        rising edge until CAP, C held in a latch in each dacctl.
      - ramp at every corner (capture_margin), clkgen bench
-     - fixed: capture margin 0.58 ns (ss_cold) to 1.68 ns (ff_cold) on the
-       16-sample list; see the README for the CI ramps
+     - fixed: capture margin 1.29, 0.43, 0.61 and 1.66 ns at tt, ss_cold,
+       ss_hot and ff_cold on the 128-sample ramp, every corner within 1 LSB
    * - R23
      - The NMOS boost pair leaves subthreshold only in the last 80 mV before
        the output trips, so it adds about 8% of gain and the planted
@@ -249,5 +249,5 @@ each status are in the README's results table and in signoff/pending.
        down decision can no longer join a held up decision.
      - dacctl bench (dacctl_hold), residue_settling and alpha at ss_cold and
        ss_hot
-     - fixed: residue settling 0.07 and 0.19 LSB at ss_cold and ss_hot on the
-       16-sample list (row still open at tt and ff_cold)
+     - fixed: alpha 0.48 at ss_cold and ss_hot on the 128-sample ramp;
+       residue_settling still open (0.33 to 1.66 LSB)

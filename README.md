@@ -22,8 +22,8 @@ All figures below are from schematics (transistors with estimated wire loads). T
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| function_typical: missing codes, 128-sample ramp | 0 | TT_MISSING | | | | TT_STATUS |
-| ramp_every_corner: worst code error | 1 LSB | TT_ERR | 1 | 1 | FF_ERR | RAMP_STATUS |
+| function_typical: missing codes, 128-sample ramp | 0 | 0 | | | | met |
+| ramp_every_corner: worst code error | 1 LSB | 1 | 1 | 1 | 1 | met (schematic) |
 | vtc_gain: least of the three VTCs | >= 1.0 ps/mV | 4.82 | 15.25 | 6.83 | 3.83 | met (a) |
 | comparator_offset: worst of 7 x 20 samples | ±25 mV | 77.8 (b) | | | | open |
 | vtc_offset_trimmed: worst of 3 x 20 samples | ±4.7 mV | not run (c) | | | | open |
@@ -31,8 +31,8 @@ All figures below are from schematics (transistors with estimated wire loads). T
 | model_dnl, model_agreement, logic and flow rows | | | | | | not built |
 | *own* threshold_samples: worst code error | 1 LSB | 1 (e) | | | | met |
 | *own* overrange_codes: error at ±337.5 and ±400 mV | 0 LSB | 0 | 0 | 0 | 0 | met (e) |
-| *own* residue_settling: movement in the 100 ps before FIRE | 0.1 LSB | TT_RES | 0.735 | 1.655 | FF_RES | open |
-| *own* capture_margin: last fine decision to CAP | >= 0 ns | TT_CAP | 0.427 | 0.610 | FF_CAP | met |
+| *own* residue_settling: movement in the 100 ps before FIRE | 0.1 LSB | 0.330 | 0.735 | 1.655 | 0.480 | open |
+| *own* capture_margin: last fine decision to CAP | >= 0 ns | 1.289 | 0.427 | 0.610 | 1.660 | met |
 | *own* dacctl_hold: wrong held decisions | 0 | 0 | 0 | 0 | 0 | met (a) |
 | *own* boost_ratio: gain with the boost over gain without | >= 1.15 | 1.36 | | | 1.30 | met (a) |
 | *own* srlatch_first_arrival: wrong decisions at 1 ps | 0 | 0 | 0 | 0 | 0 | met |
@@ -42,7 +42,7 @@ All figures below are from schematics (transistors with estimated wire loads). T
 | *own* bootstrap_gate: gate shortfall over 0.18 to 0.52 V | 5 % | 3.78 | 4.20 | 4.25 | 3.44 | met |
 | *own* cmp_decision: 1 mV at the comparator | 600 ps | 404 | 742 | | | open (a) |
 | *own* clkgen_track: track phase | >= 2.0 ns | 2.13 | 1.99 | 2.03 | 2.20 | open |
-| ramp_300msps (stretch), worst code error | 1 LSB | 1 | 44 | 43 | R300_FF | stretch |
+| ramp_300msps (stretch), worst code error | 1 LSB | 1 | 44 | 43 | 1 | stretch |
 
 Notes on the table:
 
