@@ -35,7 +35,8 @@ each status are in the README's results table and in signoff/pending.
      - Trim figures referred to the converter input, about 6 mV steps over
        -8 to +7 steps, SEARCH adds half a step while the search runs.
      - vtc_offset (untrimmed, trimmed, codes), vtc_gain (trim step)
-     - open: 3 of 60 trimmed offsets above 4.7 mV at tt (worst 5.52 mV)
+     - open: 5.97 mV worst in the first 5 samples at tt on the design as
+       built (5.52 mV in 20 samples before the boost)
    * - R3
      - With INP taken from the P-side plate, vtc_lo's crossing lands at
        +8 LSB.

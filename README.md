@@ -26,7 +26,7 @@ All figures below are from schematics (transistors with estimated wire loads). T
 | ramp_every_corner: worst code error | 1 LSB | 1 | 1 | 1 | 1 | met (schematic) |
 | vtc_gain: least of the three VTCs | >= 1.0 ps/mV | 4.82 | 15.25 | 6.83 | 3.83 | met (a) |
 | comparator_offset: worst of 7 x 20 samples | ±25 mV | 77.8 (b) | | | | open |
-| vtc_offset_trimmed: worst of 3 x 20 samples | ±4.7 mV | not run (c) | | | | open |
+| vtc_offset_trimmed: worst of 3 x 20 samples | ±4.7 mV | 5.97 (c) | | | | open |
 | power, with the logic estimate | <= 2.5 mW | 3.04 (d) | | | | open |
 | model_dnl, model_agreement, logic and flow rows | | | | | | not built |
 | *own* threshold_samples: worst code error | 1 LSB | 1 (e) | | | | met |
@@ -48,7 +48,7 @@ Notes on the table:
 
 - (a) `signoff sim` of the block bench at each corner on the design as built (boost, latched dacctl). Blank cells were not run on it.
 - (b) In a 20-sample `signoff sim ... cmp_offset --samples 20` run at tt on this design, 139 of the 140 comparator reads fell within 24.2 mV (means -11.4 mV for comparator 1 and +10.0 mV for comparator 7). Comparator 1 of sample 4 read +77.8 mV from two saturated latch reads, which is a fault of the bench's placement of its second input since the reads end before the comparator reset, not a measured offset.
-- (c) vtc_offset was not run on this design. On the previous design it read 5.52 mV worst (3 of 60 above 4.7 mV).
+- (c) Only the first 5 of the 20 samples of vtc_offset finished in the stopped CI run, and vtc_mid of sample 1 read 5.97 mV after trim (1 of 15 above 4.7 mV). On the previous design the full run read 5.52 mV worst (3 of 60 above 4.7 mV).
 - (d) A power run after the later capture, before the boost and the dacctl repair. By block the supply splits into clkgen 0.54, VTCs 0.51, comparators 0.38, interpolator 0.32, first-arrival latches 0.26, C-DAC halves 0.17 and dacctl 0.16 mW, and the logic estimate adds 0.57 mW.
 - (e) The ramp bench through a corner header without mismatch (tests/cases/threshold_samples.txt at trims 9, 8, 7, tests/cases/overrange.txt at trims 9, 8, 7).
 - The slow corners convert now. Each needed the later capture (R22) and the faster dacctl set gates (R27), and the trim search finds real codes there (6, 8, 10 at ss_cold and 10, 8, 7 at ss_hot).
