@@ -18,7 +18,7 @@ The whole converter exists as first-cut transistor schematics with estimated wir
 
 ## Results
 
-All figures below are from schematics (transistors with estimated wire loads). The ramp rows come from the benches of a whole `.ci/run` on a fresh clone of commit 6a2bd4e (2026-12-21) that was stopped after its ramps, because it shared the machine with a second, stray run for most of its time. The other rows come from single runs of the same design, named in the notes. Limits marked *own* are rows of the project's configuration, not of the specification.
+All figures below are from schematics (transistors with estimated wire loads). The ramp rows come from the benches of a whole `.ci/run` on a fresh clone of commit 6a2bd4e (2026-12-21) that was stopped after its ramps and the first vtc_offset samples, because it shared the machine with a second, stray run for most of its time. The other rows come from single runs of the same design, named in the notes. Limits marked *own* are rows of the project's configuration, not of the specification.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
