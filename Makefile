@@ -49,7 +49,7 @@ mismatch:
 	signoff sim $(CONFIG) vtc_offset --corner tt --samples 20
 
 blocks:
-	@for bench in vtc_gain tdi srlatch cmp_block bootstrap clkgen; do \
+	@for bench in vtc_gain vtc_boost tdi srlatch cmp_block bootstrap clkgen dacctl; do \
 	  for corner in $(CORNERS); do signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
 
 # Block benches at the crossed corners, outside the locked ones
