@@ -25,8 +25,10 @@ TRIM_PINS = {"lo": "TRIM_LO", "mid": "TRIM_MID", "hi": "TRIM_HI"}
 # latch-input time differences moved by up to 13 ps between runs of the same circuit
 # with other breakpoints, which flipped trim decisions; 5e-4 and 7 stay within 4 ps
 # of reltol=1e-4 (doc/failures/benches.md). Benches of the coarse decisions alone
-# and of average power keep the looser, three times cheaper setting.
-OPTIONS = ".option method=gear reltol=5e-4 trtol=7"
+# and of average power keep the looser, three times cheaper setting. KLU gave the same
+# codes and iterations as Sparse at OPTIONS and saves about 6 percent, but it stopped the
+# comparator offset bench on a singular matrix at COARSE_OPTIONS.
+OPTIONS = ".option method=gear reltol=5e-4 trtol=7 klu"
 COARSE_OPTIONS = ".option method=gear reltol=2e-3 trtol=20"
 FINE_LOAD = {"top": "300f", "fire": "45f"}   # three VTC inputs and FIRE gates with wiring
 
@@ -120,13 +122,62 @@ def core_ports():
     return ports + ["CAP"] + [f"C{j}" for j in range(1, 8)] + [f"F{i}" for i in range(17)]
 
 
-def core_instance():
-    ports = core_ports()
+def core_instance(sliced=False):
+    ports = slice_ports() if sliced else core_ports()
     lines = ["XDUT " + " ".join(ports[:14])]
     for start in range(14, len(ports), 12):
         lines.append("+ " + " ".join(ports[start:start + 12]))
-    lines[-1] += " adc_core"
+    lines[-1] += " adc_slice" if sliced else " adc_core"
     return lines
+
+
+# TRIM SLICE
+# The trim search and the VTC offset reads use only the VTCs' own latches (F0, F8 and F16).
+# Their slice is adc_core with the other fourteen latches taken out and each of their inputs
+# replaced by the gate charge it draws over a full swing (12 fF at tt, from a transient of
+# one srlatch), so the interpolator and the VTCs carry the load of the whole converter.
+LATCH_INPUT = "12f"
+SLICE_LATCHES = sorted(OWN_LATCH.values())
+
+
+def slice_ports():
+    return [port for port in core_ports() if not port.startswith("F") or int(port[1:]) in SLICE_LATCHES]
+
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def slice_netlist(folder):
+    """Writes adc_core.spice as the slice (adc_slice, adc_fine_slice and the unchanged
+    adc_front) into folder and returns its path."""
+    dropped = {f"F{i}" for i in range(17)} - {f"F{i}" for i in SLICE_LATCHES}
+    out, replaced = [], 0
+    for line in logical_lines((ROOT / "circuit" / "adc_core.spice").read_text()):
+        words = line.split()
+        if words[:2] in ([".subckt", "adc_core"], [".subckt", "adc_fine"]) or words[:1] == ["XFINE"]:
+            words = [word for word in words if word not in dropped]
+            words = [{"adc_core": "adc_slice", "adc_fine": "adc_fine_slice"}.get(word, word) for word in words]
+            line = " ".join(words)
+        elif words[:1] == [".ends"] and words[1:] in (["adc_core"], ["adc_fine"]):
+            line = ".ends"
+        elif words and words[0].startswith("XL") and words[-1] == "srlatch" and words[5] in dropped:
+            index = words[0][2:]
+            out += [f"CLA{index} {words[3]} VSS {LATCH_INPUT}", f"CLB{index} {words[4]} VSS {LATCH_INPUT}"]
+            replaced += 1
+            continue
+        out.append(line)
+    if replaced != len(dropped):
+        raise ngspice.SimulationError(f"the slice replaced {replaced} latches of adc_core, not {len(dropped)}")
+    path = folder / "adc_slice.spice"
+    path.write_text("\n".join(out) + "\n")
+    return path
 
 
 def front_instance():
@@ -207,14 +258,15 @@ def staircase(values, timing):
     return lines
 
 
-def logic_loads():
+def logic_loads(sliced=False):
     """The encoder's input loads (benches/encoder_cosim.spice) where it is not in the deck."""
-    return ["CLCAP CAP 0 5f"] + [f"CL{pin} {pin} 0 2f" for pin in [f"C{j}" for j in range(1, 8)] + [f"F{i}" for i in range(17)]]
+    latches = SLICE_LATCHES if sliced else range(17)
+    return ["CLCAP CAP 0 5f"] + [f"CL{pin} {pin} 0 2f" for pin in [f"C{j}" for j in range(1, 8)] + [f"F{i}" for i in latches]]
 
 
-def includes(setting):
-    return [f".include {setting.header}", f".include {setting.netlist}",
-            f".include {ROOT / 'circuit' / 'adc_core.spice'}"]
+def includes(setting, sliced=False):
+    top = slice_netlist(setting.folder) if sliced else ROOT / "circuit" / "adc_core.spice"
+    return [f".include {setting.header}", f".include {setting.netlist}", f".include {top}"]
 
 
 def run(setting, name, text, minutes=30):
@@ -313,8 +365,9 @@ def search_deck(setting, timing, vtcs=VTCS):
     count = 4 * len(vtcs)
     stop = timing.capture(count - 1) + 0.2e-9
     start, steps = search_steps(setting, timing, 0, vtcs)
-    lines = [f"trim search at {setting.corner}", *includes(setting), *supplies(setting.vdd),
-             *timing.clock(setting.vdd), *search_sources(setting, timing, count, 0, vtcs), *staircase([0.0], timing), *core_instance(), *logic_loads(),
+    lines = [f"trim search at {setting.corner}", *includes(setting, sliced=True), *supplies(setting.vdd),
+             *timing.clock(setting.vdd), *search_sources(setting, timing, count, 0, vtcs), *staircase([0.0], timing),
+             *core_instance(sliced=True), *logic_loads(sliced=True),
              OPTIONS, f".tran 100p {stop:.4e}", ".save v(CAP) " + " ".join(f"v(F{OWN_LATCH[v]})" for v in vtcs),
              ".control", *stepped(stop, start, steps), ".endc", ".end"]
     return "\n".join(lines) + "\n"

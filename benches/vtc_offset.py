@@ -73,9 +73,10 @@ def deck(setting, timing):
     saved = ["v(CAP)"]
     for vtc in converter.VTCS:
         saved += [f"v({node})" for node in latch_inputs(vtc)] + [f"v(F{converter.OWN_LATCH[vtc]})"]
-    lines = [f"VTC offsets at {setting.corner}", *converter.includes(setting), *converter.supplies(setting.vdd),
+    lines = [f"VTC offsets at {setting.corner}", *converter.includes(setting, sliced=True), *converter.supplies(setting.vdd),
              *timing.clock(setting.vdd), *converter.search_sources(setting, timing, COUNT, SEARCH_FIRST),
-             *converter.staircase(inputs(), timing), *converter.core_instance(), *converter.logic_loads(),
+             *converter.staircase(inputs(), timing), *converter.core_instance(sliced=True),
+             *converter.logic_loads(sliced=True),
              converter.OPTIONS, f".tran 100p {stop:.4e}",
              ".save " + " ".join(saved), ".control", *converter.stepped(stop, start, steps),
              *crossings(setting, timing),

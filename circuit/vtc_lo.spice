@@ -66,9 +66,9 @@ XOMN OUTM AM VSS VSS sg13_lv_nmos w=1u l=0.13u
 * TRIM
 XTRIM VDD VSS SP SM SEARCH T3 T2 T1 T0 vtc_trim
 * The unit ratio alone puts the crossing well beyond -8 LSB, from the current density and from
-* kickback of the other VTCs through the shared top plates. A fixed cap of four trim units on
+* kickback of the other VTCs through the shared top plates. A fixed cap of 5.6 trim units on
 * SP pulls it back to -8 LSB, and it scales with the gain over corners like the trim step.
-XSKEW SP VDD SP VSS sg13_lv_nmos w=1.68u l=0.7u ng=4     $ four trim units
+XSKEW SP VDD SP VSS sg13_lv_nmos w=1.68u l=0.7u ng=4
 
 * WIRING ESTIMATES
 CwSP SP VSS 3f                                          $ estimated wire, drain bus of the unit array
