@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 OUTS := $(addprefix build/signoff/,$(basename $(notdir $(CONFIGS))))
 SHELL := /bin/bash
 
-.PHONY: ramp test pytest rtl cosim signoff cost corners ramp300 mismatch blocks crossed power logic-power clean
+.PHONY: ramp test pytest rtl cosim signoff cost corners ramp300 mismatch trim-range blocks crossed power logic-power clean
 
 # CONVERTER ON A RAMP AT TT
 ramp: cosim
@@ -47,6 +47,10 @@ ramp300: cosim
 mismatch:
 	signoff sim $(CONFIG) cmp_offset --corner tt --samples 20
 	signoff sim $(CONFIG) vtc_offset --corner tt --samples 20
+
+# The mismatch rows run at tt; this run shows the trim range where the references move most
+trim-range:
+	signoff sim $(CONFIG) vtc_offset --corner ss_cold --samples 20 -j $(JOBS) --out build/trim_range
 
 blocks:
 	@for bench in vtc_gain vtc_boost tdi srlatch cmp_block bootstrap clkgen dacctl; do \

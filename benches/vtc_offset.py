@@ -9,10 +9,11 @@ from fagtwostepadc.codes import LSB
 NOMINAL = {"lo": -36 * LSB, "mid": 4 * LSB, "hi": 36 * LSB}
 SPREAD = 0.020       # V, untrimmed inputs each side of the nominal crossing
 
-# The trimmed crossings are read at reltol=1e-4, which is within 2.4 ps of reltol=5e-5
-# in the latch-input time differences. The search setting is off by up to 6.4 ps, about
-# 3 mV at the converter input, which the untrimmed figures carry.
-READ_OPTIONS = "option reltol=1e-4 trtol=7"
+# The search and the trimmed reads run at reltol=1e-4, which is within 2.4 ps of
+# reltol=5e-5 in the latch-input time differences. At the converter setting the search
+# decided bits on up to 6.4 ps of solver error, about 3 mV at the converter input, and
+# left codes a step away (bench failure notes). The untrimmed reads keep that setting.
+FINE_OPTIONS = "option reltol=1e-4 trtol=7"
 
 # CONVERSIONS OF THE ONE TRANSIENT
 # Two untrimmed reads per VTC, the search with its own stops, then one trimmed read per
@@ -69,7 +70,7 @@ def crossings(setting, timing):
 def deck(setting, timing):
     stop = timing.capture(COUNT - 1) + 0.1e-9
     start, steps = converter.search_steps(setting, timing, SEARCH_FIRST)
-    steps[-1][1].append(READ_OPTIONS)
+    steps.insert(0, (timing.sampling(SEARCH_FIRST) - 1.0e-9, [FINE_OPTIONS]))
     saved = ["v(CAP)"]
     for vtc in converter.VTCS:
         saved += [f"v({node})" for node in latch_inputs(vtc)] + [f"v(F{converter.OWN_LATCH[vtc]})"]

@@ -63,3 +63,20 @@ Fix: the offset bench forces breakpoints every 50 ps through each evaluation it 
 With the comparators reset at the deadline, cmp_offset ends each read before CMPCLK starts to fall, 0.79 to 0.87 ns after sampling at tt. In a 20-sample run at tt on that design, comparator 1 of sample 4 had already regenerated fully at its first input: the latch read -422 mV at the threshold, so the second input was placed only 0.9 mV away and read -417 mV, and the line through the two points crossed zero at +77.8 mV. The other 139 reads lay within 24.2 mV.
 
 Not fixed yet. The second input must be placed from a read that is not saturated, or the read taken earlier for a comparator whose latch has settled, and a pair of saturated reads must fail the run rather than give a figure.
+
+## A VTC offset sample over its budget
+
+On the design with the boost and the latched dacctl a vtc_offset sample took 12.2 to 13.0 min in the stopped CI run of 2026-12-21, against the 5 min planned. Its 21 conversions and the warm-up ran on the whole converter, although the search and the reads use only the latches F0, F8 and F16.
+
+Fix: the trim search and the offset reads run on a slice that the bench writes from adc_core.spice into its run folder. The other fourteen latches are replaced by 12 fF on each of their inputs, the gate charge that one srlatch input draws over a full swing at tt, so the interpolator and the VTCs keep their load. The ramp bench runs its search on the same slice. Without mismatch at tt, with the same load on the machine, we found:
+
+| deck | time | untrimmed offsets, lo, mid, hi | trimmed offsets |
+|---|---|---|---|
+| whole converter | 655 s | -15.72, -1.26, +13.48 mV | -1.73, -3.46, +4.99 mV |
+| slice | 541 s | -15.53, -1.35, +13.11 mV | -1.88, -3.37, +4.79 mV |
+| slice with KLU | 565 s (more load) | -15.53, -1.35, +13.11 mV | -1.88, -3.37, +4.79 mV |
+| slice with KLU and a 1 ns step limit | 566 s | -15.63, -1.34, +12.79 mV | -1.78, -3.43, +5.01 mV |
+
+The trim codes were 10, 8 and 7 in every run. KLU took the same 38,423 iterations as Sparse, and the step limit saved nothing (38,474), so only KLU is kept. The last run doubles as the read-back check on another time grid: the trimmed reads moved by at most 0.22 mV at the same codes.
+
+A sample still costs about 10 min with ten to twelve runs sharing eight cores. The 21 conversions are the floor of this method, because the search needs one conversion for each VTC and bit and each crossing must be read through the converter input, so the rest of the saving must come from the cost of a conversion.

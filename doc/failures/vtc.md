@@ -62,7 +62,21 @@ Fix: 125 fF, enough to lift the tail to its operating point, with a 140 uA mirro
 
 ## Trim step too small
 
-The first trim unit (0.35 um by 0.3 um channel, about 1.1 fF) gave 1.2 mV per step at the VTC input against about 2.8 mV. The unit is now 0.42 um by 0.7 um, for 2.9 mV. Because code 8 holds eight units on each node, the larger unit also raised the node capacitance, which added gain and delay.
+The first trim unit (0.35 um by 0.3 um channel, about 1.1 fF) gave 1.2 mV per step at the VTC input against about 2.8 mV. The unit was then made 0.42 um by 0.7 um, for 2.9 mV. Because code 8 holds eight units on each node, the larger unit also raised the node capacitance, which added gain and delay.
+
+## Trim step too large after the boost
+
+With the boost the 0.42 um unit gave 3.5 to 3.8 mV per step at the VTC input at tt (vtc_mid at codes 6 to 9 in a copy of the vtc_gain deck, no mismatch), which is 7 to 10 mV at the converter input. The search keeps the code within half a step, so half a step alone came to 3.5 to 5 mV against the specification's 4.7 mV. Without mismatch at tt the offset bench left vtc_hi at +4.99 mV after trim (13.5 mV untrimmed, code 7), and in the first five mismatch samples vtc_mid of sample 1 went from +3.7 mV at code 8 to -6.0 mV at code 7.
+
+Fix: a 0.3 um by 0.7 um unit and two fixed pads of 0.96 um by 0.7 um, one on SP and one on SM, that hold the node capacitance at code 8 where the 0.42 um unit left it. The same deck then gives 2.5 to 2.75 mV per step and a SEARCH shift of 0.54 step, and vtc_gain gives a trim step of 2.46 mV at tt with a gain of 4.75 ps/mV (`signoff sim ... vtc_gain`, schematic).
+
+| attempt | step at the VTC input, tt | vtc_mid gain, tt |
+|---|---|---|
+| 0.42 um unit | 3.5 to 3.8 mV | 4.9 ps/mV |
+| 0.3 um unit alone | 2.9 to 3.1 mV | 3.9 ps/mV |
+| 0.3 um unit and fixed pads | 2.5 to 2.75 mV | 4.8 ps/mV |
+
+Without the pads the gain fell by a fifth, because the trim at code 8 made up about a fifth of the SP and SM capacitance, and the step fell less than the unit.
 
 ## Fine stage late against the timing table (not met)
 
