@@ -66,3 +66,14 @@ The three VTCs each have a 4-bit trim (TRIM_LO, TRIM_MID, TRIM_HI) with code 8 n
 5. Lower SEARCH and CAL and keep the codes.
 
 The benches run this search at each corner before the ramp, in one transient that stops after each bit to set the next trial (`benches/converter.py`, search_steps).
+
+The trim step and the codes that the search finds without mismatch, from the vtc_gain bench and from the ramp bench on the 16-sample list (`signoff sim signoff/fagtwostepadc.toml vtc_gain --corner C`, and benches/ramp.py on tests/cases/short_ramp.txt through a corner header without mismatch, schematic):
+
+| Corner | Trim step at the VTC input | Codes lo, mid, hi |
+|---|---|---|
+| tt | 2.46 mV | 11, 8, 6 |
+| ss_cold | 1.70 mV | 5, 8, 11 |
+| ss_hot | 2.31 mV | 10, 9, 7 |
+| ff_cold | 2.50 mV | 12, 9, 6 |
+
+At the converter input a step is about 5 mV for vtc_lo and 5 to 7 mV for vtc_mid and vtc_hi at tt, from the untrimmed and trimmed reads of the vtc_offset mismatch run. vtc_lo carries a fixed skew on SP, so its node is heavier and its step smaller.

@@ -40,7 +40,9 @@ Fix: the search and the offset reads live in one transient. The trim pins are DC
 
 With the search and the reads in one transient at `reltol=5e-4`, mismatch sample 1 at tt ended with vtc_mid at code 11 (+3.7 mV after trim), where code 10 reads -2.6 mV. The search with every conversion at `reltol=1e-4` kept code 10 for vtc_mid but chose code 5 for vtc_lo (-3.6 mV), where code 6 reads +1.5 mV. So the search decisions differ from the read through the converter input by more than a millivolt at both tolerances, from the calibration path itself (implant, SEARCH half step) as well as from the simulator. A trim step is about 5.2 mV at the converter input.
 
-Not fixed. The search stays at `reltol=5e-4`, and only the trimmed reads run at `reltol=1e-4`, which costs 27% more when the whole search runs there as well. More picoseconds per millivolt at the latches (the gain boost and the C-DAC attenuation in the design review) shrink both errors.
+The search then stayed at `reltol=5e-4`, and only the trimmed reads ran at `reltol=1e-4`, to save cost.
+
+On the finer trim unit (VTC failure notes) a 20-sample run at tt with that split left vtc_hi of sample 11 at +5.30 mV after trim, with the code at 6 where a step is 6.7 mV. The same sample with the whole transient at `reltol=1e-4` chose codes 11, 10 and 5 instead of 10, 9 and 6, and read -0.0, +0.99 and -2.07 mV after trim. So the solver's error in the search decisions, not the calibration path, left sample 11 a step off. Fix: the search runs at `reltol=1e-4` as well, from the end of the untrimmed reads. A sample costs about a third more.
 
 ## VTC gain bench
 
