@@ -1,0 +1,317 @@
+import os
+import sys
+
+if "PDK_ROOT" not in os.environ:
+    sys.exit("vtc.py: PDK_ROOT is not set")
+KLAYOUT_PATH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+os.environ["KLAYOUT_PATH"] = KLAYOUT_PATH
+sys.path.append(os.path.join(KLAYOUT_PATH, "python"))
+sys.path.append(os.path.join(KLAYOUT_PATH, "python", "pycell4klayout-api", "source", "python"))
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+
+OUT = "build/gds"
+PITCH = 0.6   # channel track pitch
+TRACK = 0.3   # channel track width
+GAP = 0.8     # device to device in a row
+WELL_GAP = 2.0
+
+LAYERS = {
+    "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Activ": (1, 0), "nBuLay": (32, 0), "Via1": (19, 0), "Metal2": (10, 0),
+    "Metal2.pin": (10, 2), "Metal2.text": (10, 25), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
+    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "NWell": (31, 0),
+}
+
+# INPUT UNITS PER VTC
+# Each slot is (drain, gate), in a common-centroid order for every group.
+M, P = ("SP", "INM"), ("SM", "INP")
+UNITS = {
+    "vtc_lo": [M, P, ("SM", "VDD"), M, M, ("SM", "VDD"), P, M],
+    "vtc_mid": [M, P, P, ("SP", "VDD"), ("SM", "VDD"), M, M, P],
+    "vtc_hi": [P, M, ("SP", "VDD"), P, P, ("SP", "VDD"), M, P],
+}
+SKEW = {"vtc_lo": "SP", "vtc_mid": None, "vtc_hi": "SM"}
+PORTS = "VDD VSS INP INM FIRE IBIAS SEARCH T3 T2 T1 T0 OUTP OUTM".split()
+TRIM_PORTS = "VDD VSS SP SM SEARCH T3 T2 T1 T0".split()
+
+# CHANNELS
+# Tracks are listed from the row outward. A net on several channels meets its riser at the right.
+CHANNELS_VTC = {
+    "a_gate": ["TAIL", "INM", "INP", "VDD", "SM", "SP", "IBIAS", "FIREB", "FIRE", "RELEASE", "AP", "AM"],
+    "a_sd": ["TAIL", "SP", "SM", "SB", "VDD", "IBIAS", "FIREB", "SBS", "RELEASE", "AP", "AM", "OUTP",
+             "OUTM", "TAILS"],
+    "b_sd": ["SP", "SM", "FIREB", "AP", "AM", "OUTP", "OUTM", "RELEASE", "REL1", "REL2", "VSS"],
+    "b_gate": ["FIRE", "FIREB", "SP", "SM", "AP", "AM", "VDD", "T3", "T2", "T1", "T0", "SEARCH", "VSS"],
+}
+CHANNELS_TRIM = {
+    "b_sd": ["SP", "SM"],
+    "b_gate": ["T0", "T1", "T2", "T3", "SEARCH", "VDD", "VSS"],
+}
+
+
+class Cell:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.terminals = []   # (net, x, y, channel, stub width, via at start)
+        self.x = {"a": 0.0, "b": 0.0}
+        self.y = {"a": 0.0, "b": 0.0}
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*LAYERS[layer])
+        self.cell.shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def pcell(self, name, x, y, mirror=False, **params):
+        variant = self.layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+        self.cell.insert(db.DCellInstArray(variant.cell_index(), db.DCplxTrans(1, 0, mirror, x, y)))
+        return variant
+
+    def boxes(self, cell, layer):
+        index = self.layout.layer(*LAYERS[layer])
+        return [shape.dbox for shape in cell.shapes(index).each() if shape.is_box()]
+
+    def via(self, level, x, y, pad=0.29):
+        self.square(f"Via{level}", x, y, 0.19)
+        self.square(f"Metal{level}", x, y, pad)
+        self.square(f"Metal{level + 1}", x, y, pad)
+
+    def stack(self, x, y, top):
+        for level in (2, 3, 4):
+            self.via(level, x, y, pad=0.4)
+        if top == "TopMetal1":
+            self.square("Metal5", x, y, 1.0)
+            self.square("TopVia1", x, y, 0.42)
+            self.square("TopMetal1", x, y, 1.64)
+
+    # MOS DEVICE
+    # Strips alternate source and drain from the left. Row a holds PMOS with strips down and the gate
+    # bar up, row b holds NMOS mirrored, with strips up and the gate bar down.
+    def mos(self, kind, row, w, l, ng, d, g, s):
+        x0, y0 = self.x[row], self.y[row]
+        sign = 1 if row == "a" else -1
+        device = self.pcell(kind, x0, y0, mirror=(row == "b"), w=f"{w:g}u", l=f"{l:g}u", ng=ng)
+        strips = sorted({(b.left + b.right) / 2 for b in self.boxes(device, "Metal1")})
+        fingers = sorted({(b.left + b.right) / 2 for b in self.boxes(device, "GatPoly")})
+        y_poly = max(b.top for b in self.boxes(device, "GatPoly"))
+        y_strip = min(b.bottom for b in self.boxes(device, "Metal1")) + 0.05
+        for index, x in enumerate(strips):
+            net = s if index % 2 == 0 else d
+            self.terminals.append((net, x0 + x, y0 + sign * y_strip, row + "_sd", 0.16, False))
+
+        # Gate bar with one contact on every finger
+        half = max(l, 0.3) / 2
+        self.box("GatPoly", x0 + fingers[0] - half, y0 + sign * (y_poly - 0.01),
+                 x0 + fingers[-1] + half, y0 + sign * (y_poly + 0.32))
+        for x in fingers:
+            self.square("Cont", x0 + x, y0 + sign * (y_poly + 0.16), 0.16)
+        self.box("Metal1", x0 + fingers[0] - 0.13, y0 + sign * (y_poly + 0.03),
+                 x0 + fingers[-1] + 0.13, y0 + sign * (y_poly + 0.29))
+        x_gate = x0 + (fingers[0] + fingers[-1]) / 2
+        self.terminals.append((g, x_gate, y0 + sign * (y_poly + 0.16), row + "_gate", 0.2, False))
+        self.x[row] = x0 + max(b.right for b in self.boxes(device, "Activ")) + GAP
+
+    def tap(self, row, net, channel=None):
+        x0, y0 = self.x[row], self.y[row]
+        if row == "a":
+            self.pcell("ntap1", x0, y0, w="1u", l="0.78u")
+            self.terminals.append((net, x0 + 0.5, y0 + 0.2, channel or "a_sd", 0.2, False))
+            self.x[row] = x0 + 1.0 + GAP
+        else:
+            self.pcell("ptap1", x0, y0, mirror=True, w="0.78u", l="0.78u")
+            self.terminals.append((net, x0 + 0.39, y0 - 0.2, channel or "b_sd", 0.2, False))
+            self.x[row] = x0 + 0.78 + GAP
+
+    # The buried layer is drawn over the whole well because the deck's generated one, unioned with
+    # the one in each ntap1, leaves notches under NBL.a.
+    def well(self, x_start, height):
+        for layer in ("NWell", "nBuLay"):
+            self.box(layer, x_start - 0.35, -0.35, self.x["a"] - GAP + 0.35, height + 0.35)
+
+    # CHANNEL WIRING
+    # Every terminal drops a first-metal stub to its net's track in its channel, with a via there.
+    def wire(self, channels, origins, x_risers, extra=()):
+        tracks = {}
+        for channel, nets in channels.items():
+            step = PITCH if channel in ("a_gate", "b_sd") else -PITCH
+            for index, net in enumerate(nets):
+                tracks[(channel, net)] = origins[channel] + step * index
+        used = {}
+        for net, x, y, channel, width, via_at_start in self.terminals:
+            y_track = tracks[(channel, net)]
+            self.box("Metal1", x - width / 2, y, x + width / 2, y_track)
+            self.via(1, x, y_track)
+            if via_at_start:
+                self.via(1, x, y)
+            used.setdefault((channel, net), []).append(x)
+        for channel, net, x in extra:
+            used.setdefault((channel, net), []).append(x)
+
+        # Risers
+        channels_of = {}
+        for channel, net in used:
+            channels_of.setdefault(net, []).append(channel)
+        x = x_risers
+        for net in sorted(channels_of):
+            if len(channels_of[net]) > 1:
+                levels = [tracks[(channel, net)] for channel in channels_of[net]]
+                self.box("Metal3", x - 0.15, min(levels) - 0.2, x + 0.15, max(levels) + 0.2)
+                for channel, level in zip(channels_of[net], levels):
+                    self.square("Via2", x, level, 0.19)
+                    used[(channel, net)].append(x)
+                x += 0.8
+
+        ends = {}
+        for (channel, net), xs in used.items():
+            y = tracks[(channel, net)]
+            self.box("Metal2", min(xs) - 0.3, y - TRACK / 2, max(xs) + 0.3, y + TRACK / 2)
+            ends[(channel, net)] = (min(xs) - 0.3, max(xs) + 0.3, y)
+        return tracks, ends, x
+
+    def label(self, net, x, y):
+        self.box("Metal2.pin", x, y - TRACK / 2, x + 0.3, y + TRACK / 2)
+        text = db.DText(net, db.DTrans(x + 0.15, y))
+        self.cell.shapes(self.layout.layer(*LAYERS["Metal2.text"])).insert(text)
+
+
+# TRIM
+# Weights on SP from the smallest, then the loads on SM. The taps go down to the gate channel, so the
+# trim has no VSS track on top.
+def draw_trim(layout):
+    trim = Cell(layout, "vtc_trim")
+    trim.tap("b", "VSS", "b_gate")
+    for bit, ng in enumerate([1, 2, 4, 8]):
+        trim.mos("nmos", "b", 0.42 * ng, 0.7, ng, "SP", f"T{bit}", "SP")
+    trim.tap("b", "VSS", "b_gate")
+    trim.mos("nmos", "b", 0.21, 0.7, 1, "SM", "SEARCH", "SM")
+    trim.mos("nmos", "b", 2.94, 0.7, 7, "SM", "VSS", "SM")
+    trim.mos("nmos", "b", 3.36, 0.7, 8, "SM", "VDD", "SM")
+    trim.tap("b", "VSS", "b_gate")
+    ports = {net: -0.6 * (index + 1) for index, net in enumerate(TRIM_PORTS)}
+    extra = [("b_sd" if net in ("SP", "SM") else "b_gate", net, x) for net, x in ports.items()]
+    tracks, ends, _ = trim.wire(CHANNELS_TRIM, {"b_sd": 1.2, "b_gate": -2.0}, trim.x["b"], extra)
+    points = {}
+    for channel, net, x in extra:
+        trim.label(net, ends[(channel, net)][0], ends[(channel, net)][2])
+        points[net] = (x, ends[(channel, net)][2])
+    return trim, points
+
+
+def draw_vtc(layout, name, trim, trim_points):
+    vtc = Cell(layout, name)
+
+    # INPUT ARRAY
+    # One dummy unit at each end has every terminal on TAIL, so LVS drops it as shorted.
+    start = vtc.x["a"]
+    vtc.tap("a", "TAIL")
+    vtc.mos("pmos", "a", 16, 0.13, 4, "TAIL", "TAIL", "TAIL")
+    for drain, gate in UNITS[name]:
+        vtc.mos("pmos", "a", 16, 0.13, 4, drain, gate, "TAIL")
+    vtc.mos("pmos", "a", 16, 0.13, 4, "TAIL", "TAIL", "TAIL")
+    vtc.tap("a", "TAIL")
+    vtc.well(start, 4.0)
+
+    # BOOST PAIR AND DIODES
+    # Halves in the order BP LP BM LM LM BM LP BP, in their own well at SB
+    vtc.x["a"] += WELL_GAP
+    start = vtc.x["a"]
+    vtc.tap("a", "SB")
+    halves = {"BP": ("SP", "SM", 2), "LP": ("SP", "SP", 0.25), "BM": ("SM", "SP", 2), "LM": ("SM", "SM", 0.25)}
+    for half in ["BP", "LP", "BM", "LM", "LM", "BM", "LP", "BP"]:
+        drain, gate, w = halves[half]
+        vtc.mos("pmos", "a", w, 0.13, 1, drain, gate, "SB")
+    vtc.tap("a", "SB")
+    vtc.well(start, 2.0)
+
+    # SUPPLY WELL
+    vtc.x["a"] += WELL_GAP
+    start = vtc.x["a"]
+    vtc.tap("a", "VDD")
+    vtc.mos("pmos", "a", 2, 0.3, 1, "IBIAS", "IBIAS", "VDD")
+    vtc.mos("pmos", "a", 44, 0.3, 8, "TAILS", "IBIAS", "VDD")
+    vtc.mos("pmos", "a", 20, 0.13, 4, "TAIL", "FIREB", "TAILS")
+    vtc.mos("pmos", "a", 16, 0.3, 4, "SB", "IBIAS", "SBS")
+    vtc.mos("pmos", "a", 8, 0.13, 2, "SBS", "RELEASE", "VDD")
+    vtc.mos("pmos", "a", 4, 0.13, 1, "FIREB", "FIRE", "VDD")
+    for gate in ["AP", "AM", "FIRE"]:
+        vtc.mos("pmos", "a", 0.3, 0.13, 1, "RELEASE", gate, "VDD")
+    vtc.mos("pmos", "a", 0.5, 0.13, 1, "AP", "FIRE", "VDD")
+    vtc.mos("pmos", "a", 0.5, 0.13, 1, "AM", "FIRE", "VDD")
+    vtc.mos("pmos", "a", 1.8, 0.13, 1, "OUTP", "AP", "VDD")
+    vtc.mos("pmos", "a", 1.8, 0.13, 1, "OUTM", "AM", "VDD")
+    vtc.tap("a", "VDD")
+    vtc.well(start, 5.5)
+
+    # NMOS ROW
+    # The trim sits first, under the unit array whose drains it loads, and low enough that its own
+    # tracks clear the channel above it.
+    y_sd = -1.0 - (len(CHANNELS_VTC["a_sd"]) + len(CHANNELS_VTC["b_sd"]) - 2) * PITCH - 0.8
+    vtc.y["b"] = y_sd - 1.0
+    y_trim = vtc.y["b"] - 2.2
+    vtc.cell.insert(db.DCellInstArray(trim.cell.cell_index(), db.DTrans(db.DVector(0, y_trim))))
+    for net, (x, y) in trim_points.items():
+        channel = "b_sd" if net in ("SP", "SM") else "b_gate"
+        vtc.terminals.append((net, x, y_trim + y, channel, 0.2, True))
+    vtc.x["b"] = trim.x["b"]
+    vtc.tap("b", "VSS")
+    nmos = [
+        (2, "FIREB", "FIRE", "VSS"),
+        (1, "SP", "FIREB", "VSS"),
+        (1, "SM", "FIREB", "VSS"),
+        (1.5, "RELEASE", "AP", "REL1"),
+        (1.5, "REL1", "AM", "REL2"),
+        (1.5, "REL2", "FIRE", "VSS"),
+        (4, "AP", "SP", "VSS"),
+        (4, "AM", "SM", "VSS"),
+        (1, "OUTP", "AP", "VSS"),
+        (1, "OUTM", "AM", "VSS"),
+    ]
+    for w, drain, gate, source in nmos:
+        vtc.mos("nmos", "b", w, 0.13, 1, drain, gate, source)
+    if SKEW[name]:
+        vtc.mos("nmos", "b", 1.68, 0.7, 4, SKEW[name], "VDD", SKEW[name])
+    vtc.tap("b", "VSS")
+
+    # WIRING
+    origins = {"a_gate": 6.8, "a_sd": -1.0, "b_sd": y_sd, "b_gate": y_trim - 8.6}
+    x_risers = max(vtc.x.values()) + 1.0
+    tracks, ends, x_cap = vtc.wire(CHANNELS_VTC, origins, x_risers)
+    labelled = set()
+    for channel, net in ends:
+        if net in PORTS and net not in labelled:
+            vtc.label(net, ends[(channel, net)][0], ends[(channel, net)][2])
+            labelled.add(net)
+
+    # RESERVOIR
+    # Bottom plate on VSS through a stack under it, top plate out to the left onto TAILS
+    y_tails = tracks[("a_sd", "TAILS")]
+    y_vss = tracks[("b_sd", "VSS")]
+    x_stack = x_cap + 1.0
+    x_plate = x_stack + 1.5
+    vtc.pcell("cmim", x_plate + 0.6, y_tails - 4.5, w="9u", l="9u")
+    vtc.stack(x_stack, y_tails, "TopMetal1")
+    vtc.box("TopMetal1", x_stack, y_tails - 0.82, x_plate + 1.0, y_tails + 0.82)
+    vtc.stack(x_plate + 2.0, y_vss, "Metal5")
+    for key, x in ((("a_sd", "TAILS"), x_stack), (("b_sd", "VSS"), x_plate + 2.0)):
+        y = ends[key][2]
+        vtc.box("Metal2", ends[key][1] - 0.3, y - TRACK / 2, x + 0.3, y + TRACK / 2)
+    return vtc
+
+
+def main():
+    os.makedirs(OUT, exist_ok=True)
+    for name in ["vtc_trim"] + list(UNITS):
+        layout = db.Layout()
+        layout.technology_name = "sg13g2"
+        trim, points = draw_trim(layout)
+        if name != "vtc_trim":
+            draw_vtc(layout, name, trim, points)
+        layout.write(os.path.join(OUT, f"{name}.gds"))
+
+
+if __name__ == "__main__":
+    main()
