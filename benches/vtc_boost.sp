@@ -56,6 +56,12 @@ SHI xhi.release vdd hold vss holdsw
 XLO vdd vss loinp loinm fire ibias vss vdd vss vss vss lop lom vtc_lo
 XMI vdd vss miinp miinm fire ibias vss vdd vss vss vss mip mim vtc_mid
 XHI vdd vss hiinp hiinm fire ibias vss vdd vss vss vss hip him vtc_hi
+CwLOP lop vss 10f                                       $ route to the interpolator, as in adc_fine
+CwLOM lom vss 10f
+CwMIP mip vss 10f
+CwMIM mim vss 10f
+CwHIP hip vss 10f
+CwHIM him vss 10f
 XTDI vdd vss lop lom mip mim hip him
 + a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16
 + b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 tdi

@@ -100,4 +100,13 @@ XL13 VDD VSS A13 B13 F13 srlatch
 XL14 VDD VSS A14 B14 F14 srlatch
 XL15 VDD VSS A15 B15 F15 srlatch
 XL16 VDD VSS A16 B16 F16 srlatch
+
+* ESTIMATED WIRING
+* routes from the VTC outputs to the interpolator, outside the drawn VTCs
+CwLOP LOP VSS 10f
+CwLOM LOM VSS 10f
+CwMIP MIP VSS 10f
+CwMIM MIM VSS 10f
+CwHIP HIP VSS 10f
+CwHIM HIM VSS 10f
 .ends adc_fine

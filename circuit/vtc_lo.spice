@@ -70,9 +70,4 @@ XTRIM VDD VSS SP SM SEARCH T3 T2 T1 T0 vtc_trim
 * SP pulls it back to -8 LSB, and it scales with the gain over corners like the trim step.
 XSKEW SP VDD SP VSS sg13_lv_nmos w=1.68u l=0.7u ng=4     $ four trim units
 
-* WIRING ESTIMATES
-CwSP SP VSS 3f                                          $ estimated wire, drain bus of the unit array
-CwSM SM VSS 3f
-CwOP OUTP VSS 10f                                       $ estimated wire, route to the interpolator
-CwOM OUTM VSS 10f
 .ends

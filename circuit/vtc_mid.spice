@@ -65,9 +65,4 @@ XOMN OUTM AM VSS VSS sg13_lv_nmos w=1u l=0.13u
 * TRIM
 XTRIM VDD VSS SP SM SEARCH T3 T2 T1 T0 vtc_trim
 
-* WIRING ESTIMATES
-CwSP SP VSS 3f                                          $ estimated wire, drain bus of the unit array
-CwSM SM VSS 3f
-CwOP OUTP VSS 10f                                       $ estimated wire, route to the interpolator
-CwOM OUTM VSS 10f
 .ends
