@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 OUTS := $(addprefix build/signoff/,$(basename $(notdir $(CONFIGS))))
 SHELL := /bin/bash
 
-.PHONY: ramp test pytest rtl cosim signoff cost corners ramp300 mismatch blocks crossed power logic-power clean
+.PHONY: ramp test pytest rtl cosim layout signoff cost corners ramp300 mismatch blocks crossed power logic-power clean
 
 # CONVERTER ON A RAMP AT TT
 ramp: cosim
@@ -14,7 +14,7 @@ ramp: cosim
 
 # TESTS AND SIGN-OFF
 # Every configuration runs even when one fails, and the cost of all of them is printed.
-test: cosim
+test: cosim layout
 	$(PYTHON) -m pytest -q
 	$(MAKE) -s -C rtl sim
 	@status=0; TIMEFORMAT="signoff run %R s wall, %U s user, %S s system"; \
@@ -30,8 +30,14 @@ rtl:
 cosim:
 	$(MAKE) -s -C rtl cosim
 
-signoff: cosim
+signoff: cosim layout
 	@for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
+
+# LAYOUT
+# PYTHON_EXE is given by the machine's environment and has the klayout module.
+layout:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: it must name a Python with the klayout module" >&2; exit 1; }
+	$(PYTHON_EXE) layout/vtc.py
 
 # COST OF THE LAST RUNS
 cost:
