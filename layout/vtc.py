@@ -35,15 +35,51 @@ UNITS = {
 SKEW = {"vtc_lo": "SP", "vtc_mid": None, "vtc_hi": "SM"}
 PORTS = "VDD VSS INP INM FIRE IBIAS SEARCH T3 T2 T1 T0 OUTP OUTM".split()
 TRIM_PORTS = "VDD VSS SP SM SEARCH T3 T2 T1 T0".split()
+PAIRS = [("SP", "SM"), ("AP", "AM"), ("OUTP", "OUTM")]
+
+# DEVICES OF THE SUPPLY WELL AND THE NMOS ROW
+# The P and M halves of the output stages and the release gate mirror about the FIRE device
+# between them.
+SUPPLY_PMOS = [   # w, l, ng, drain, gate, source
+    (4, 0.13, 1, "FIREB", "FIRE", "VDD"),
+    (20, 0.13, 4, "TAIL", "FIREB", "TAILS"),
+    (8, 0.13, 2, "SBS", "RELEASE", "VDD"),
+    (16, 0.3, 4, "SB", "IBIAS", "SBS"),
+    (44, 0.3, 8, "TAILS", "IBIAS", "VDD"),
+    (2, 0.3, 1, "IBIAS", "IBIAS", "VDD"),
+    (0.3, 0.13, 1, "RELEASE", "AP", "VDD"),
+    (0.5, 0.13, 1, "AP", "FIRE", "VDD"),
+    (1.8, 0.13, 1, "OUTP", "AP", "VDD"),
+    (0.3, 0.13, 1, "RELEASE", "FIRE", "VDD"),
+    (1.8, 0.13, 1, "OUTM", "AM", "VDD"),
+    (0.5, 0.13, 1, "AM", "FIRE", "VDD"),
+    (0.3, 0.13, 1, "RELEASE", "AM", "VDD"),
+]
+NMOS = [   # w, drain, gate, source
+    (1, "OUTP", "AP", "VSS"),
+    (4, "AP", "SP", "VSS"),
+    (1, "SP", "FIREB", "VSS"),
+    (2, "FIREB", "FIRE", "VSS"),
+    (1, "SM", "FIREB", "VSS"),
+    (4, "AM", "SM", "VSS"),
+    (1, "OUTM", "AM", "VSS"),
+    (1.5, "RELEASE", "AP", "REL1"),
+    (1.5, "REL1", "AM", "REL2"),
+    (1.5, "REL2", "FIRE", "VSS"),
+]
 
 # CHANNELS
-# Tracks are listed from the row outward. A net on several channels meets its riser at the right.
+# Tracks are listed from the row outward, and "" leaves a track empty. Each pair of nodes has a quiet
+# or a common net between its two tracks and empty tracks outside them, so both nodes see the same
+# neighbours.
 CHANNELS_VTC = {
-    "a_gate": ["TAIL", "INM", "INP", "VDD", "SM", "SP", "IBIAS", "FIREB", "FIRE", "RELEASE", "AP", "AM"],
-    "a_sd": ["TAIL", "SP", "SM", "SB", "VDD", "IBIAS", "FIREB", "SBS", "RELEASE", "AP", "AM", "OUTP",
-             "OUTM", "TAILS"],
-    "b_sd": ["SP", "SM", "FIREB", "AP", "AM", "OUTP", "OUTM", "RELEASE", "REL1", "REL2", "VSS"],
-    "b_gate": ["FIRE", "FIREB", "SP", "SM", "AP", "AM", "VDD", "T3", "T2", "T1", "T0", "SEARCH", "VSS"],
+    "a_gate": ["SP", "VDD", "SM", "", "TAIL", "INM", "INP", "FIREB", "RELEASE", "", "AP", "FIRE", "AM", "",
+               "IBIAS"],
+    "a_sd": ["SP", "TAIL", "SM", "", "SB", "SBS", "FIREB", "IBIAS", "", "AP", "VDD", "AM", "", "OUTP",
+             "RELEASE", "OUTM", "", "TAILS"],
+    "b_sd": ["SP", "VSS", "SM", "", "AP", "FIREB", "AM", "", "OUTP", "RELEASE", "OUTM", "", "REL1", "REL2"],
+    "b_gate": ["SP", "VSS", "SM", "", "AP", "FIRE", "AM", "", "FIREB", "VDD", "T3", "T2", "T1", "T0",
+               "SEARCH"],
 }
 CHANNELS_TRIM = {
     "b_sd": ["SP", "SM"],
@@ -80,8 +116,8 @@ class Cell:
         self.square(f"Metal{level}", x, y, pad)
         self.square(f"Metal{level + 1}", x, y, pad)
 
-    def stack(self, x, y, top):
-        for level in (2, 3, 4):
+    def stack(self, x, y, top, bottom=2):
+        for level in range(bottom, 5):
             self.via(level, x, y, pad=0.4)
         if top == "TopMetal1":
             self.square("Metal5", x, y, 1.0)
@@ -134,7 +170,7 @@ class Cell:
 
     # CHANNEL WIRING
     # Every terminal drops a first-metal stub to its net's track in its channel, with a via there.
-    def wire(self, channels, origins, x_risers, extra=()):
+    def wire(self, channels, origins, risers, extra=()):
         tracks = {}
         for channel, nets in channels.items():
             step = PITCH if channel in ("a_gate", "b_sd") else -PITCH
@@ -152,25 +188,40 @@ class Cell:
             used.setdefault((channel, net), []).append(x)
 
         # Risers
+        # A net on several channels rises at its given place, or else near the middle of its terminals.
         channels_of = {}
         for channel, net in used:
             channels_of.setdefault(net, []).append(channel)
-        x = x_risers
-        for net in sorted(channels_of):
-            if len(channels_of[net]) > 1:
-                levels = [tracks[(channel, net)] for channel in channels_of[net]]
-                self.box("Metal3", x - 0.15, min(levels) - 0.2, x + 0.15, max(levels) + 0.2)
-                for channel, level in zip(channels_of[net], levels):
-                    self.square("Via2", x, level, 0.19)
-                    used[(channel, net)].append(x)
+        placed = []
+        for net in sorted(channels_of, key=lambda net: net not in risers):
+            if len(channels_of[net]) < 2:
+                continue
+            levels = [tracks[(channel, net)] for channel in channels_of[net]]
+            low, high = min(levels) - 0.2, max(levels) + 0.2
+            xs = sorted(x for channel in channels_of[net] for x in used[(channel, net)])
+            x = risers.get(net, xs[len(xs) // 2])
+            while any(abs(x - other) < 0.8 and low < top and high > bottom for other, bottom, top in placed):
                 x += 0.8
+            placed.append((x, low, high))
+            self.box("Metal3", x - 0.15, low, x + 0.15, high)
+            for channel, level in zip(channels_of[net], levels):
+                self.square("Via2", x, level, 0.19)
+                used[(channel, net)].append(x)
+
+        # Both nodes of a pair get tracks of the same span in every channel, so they see the same wire.
+        for first, second in PAIRS:
+            for channel in channels:
+                if (channel, first) in used and (channel, second) in used:
+                    span = used[(channel, first)] + used[(channel, second)]
+                    used[(channel, first)] += [min(span), max(span)]
+                    used[(channel, second)] += [min(span), max(span)]
 
         ends = {}
         for (channel, net), xs in used.items():
             y = tracks[(channel, net)]
             self.box("Metal2", min(xs) - 0.3, y - TRACK / 2, max(xs) + 0.3, y + TRACK / 2)
             ends[(channel, net)] = (min(xs) - 0.3, max(xs) + 0.3, y)
-        return tracks, ends, x
+        return tracks, ends
 
     def label(self, net, x, y):
         self.box("Metal2.pin", x, y - TRACK / 2, x + 0.3, y + TRACK / 2)
@@ -193,7 +244,7 @@ def draw_trim(layout):
     trim.tap("b", "VSS", "b_gate")
     ports = {net: -0.6 * (index + 1) for index, net in enumerate(TRIM_PORTS)}
     extra = [("b_sd" if net in ("SP", "SM") else "b_gate", net, x) for net, x in ports.items()]
-    tracks, ends, _ = trim.wire(CHANNELS_TRIM, {"b_sd": 1.2, "b_gate": -2.0}, trim.x["b"], extra)
+    tracks, ends = trim.wire(CHANNELS_TRIM, {"b_sd": 1.2, "b_gate": -2.0}, {}, extra)
     points = {}
     for channel, net, x in extra:
         trim.label(net, ends[(channel, net)][0], ends[(channel, net)][2])
@@ -214,6 +265,7 @@ def draw_vtc(layout, name, trim, trim_points):
     vtc.mos("pmos", "a", 16, 0.13, 4, "TAIL", "TAIL", "TAIL")
     vtc.tap("a", "TAIL")
     vtc.well(start, 4.0)
+    risers = {"SP": vtc.x["a"] + 0.2, "SM": vtc.x["a"] + 1.0}
 
     # BOOST PAIR AND DIODES
     # Halves in the order BP LP BM LM LM BM LP BP, in their own well at SB
@@ -231,18 +283,8 @@ def draw_vtc(layout, name, trim, trim_points):
     vtc.x["a"] += WELL_GAP
     start = vtc.x["a"]
     vtc.tap("a", "VDD")
-    vtc.mos("pmos", "a", 2, 0.3, 1, "IBIAS", "IBIAS", "VDD")
-    vtc.mos("pmos", "a", 44, 0.3, 8, "TAILS", "IBIAS", "VDD")
-    vtc.mos("pmos", "a", 20, 0.13, 4, "TAIL", "FIREB", "TAILS")
-    vtc.mos("pmos", "a", 16, 0.3, 4, "SB", "IBIAS", "SBS")
-    vtc.mos("pmos", "a", 8, 0.13, 2, "SBS", "RELEASE", "VDD")
-    vtc.mos("pmos", "a", 4, 0.13, 1, "FIREB", "FIRE", "VDD")
-    for gate in ["AP", "AM", "FIRE"]:
-        vtc.mos("pmos", "a", 0.3, 0.13, 1, "RELEASE", gate, "VDD")
-    vtc.mos("pmos", "a", 0.5, 0.13, 1, "AP", "FIRE", "VDD")
-    vtc.mos("pmos", "a", 0.5, 0.13, 1, "AM", "FIRE", "VDD")
-    vtc.mos("pmos", "a", 1.8, 0.13, 1, "OUTP", "AP", "VDD")
-    vtc.mos("pmos", "a", 1.8, 0.13, 1, "OUTM", "AM", "VDD")
+    for w, l, ng, drain, gate, source in SUPPLY_PMOS:
+        vtc.mos("pmos", "a", w, l, ng, drain, gate, source)
     vtc.tap("a", "VDD")
     vtc.well(start, 5.5)
 
@@ -258,19 +300,7 @@ def draw_vtc(layout, name, trim, trim_points):
         vtc.terminals.append((net, x, y_trim + y, channel, 0.2, True))
     vtc.x["b"] = trim.x["b"]
     vtc.tap("b", "VSS")
-    nmos = [
-        (2, "FIREB", "FIRE", "VSS"),
-        (1, "SP", "FIREB", "VSS"),
-        (1, "SM", "FIREB", "VSS"),
-        (1.5, "RELEASE", "AP", "REL1"),
-        (1.5, "REL1", "AM", "REL2"),
-        (1.5, "REL2", "FIRE", "VSS"),
-        (4, "AP", "SP", "VSS"),
-        (4, "AM", "SM", "VSS"),
-        (1, "OUTP", "AP", "VSS"),
-        (1, "OUTM", "AM", "VSS"),
-    ]
-    for w, drain, gate, source in nmos:
+    for w, drain, gate, source in NMOS:
         vtc.mos("nmos", "b", w, 0.13, 1, drain, gate, source)
     if SKEW[name]:
         vtc.mos("nmos", "b", 1.68, 0.7, 4, SKEW[name], "VDD", SKEW[name])
@@ -278,8 +308,7 @@ def draw_vtc(layout, name, trim, trim_points):
 
     # WIRING
     origins = {"a_gate": 6.8, "a_sd": -1.0, "b_sd": y_sd, "b_gate": y_trim - 8.6}
-    x_risers = max(vtc.x.values()) + 1.0
-    tracks, ends, x_cap = vtc.wire(CHANNELS_VTC, origins, x_risers)
+    tracks, ends = vtc.wire(CHANNELS_VTC, origins, risers)
     labelled = set()
     for channel, net in ends:
         if net in PORTS and net not in labelled:
@@ -287,15 +316,17 @@ def draw_vtc(layout, name, trim, trim_points):
             labelled.add(net)
 
     # RESERVOIR
-    # Bottom plate on VSS through a stack under it, top plate out to the left onto TAILS
+    # Top plate out to the left onto TAILS, bottom plate down to VSS through a stack under it
     y_tails = tracks[("a_sd", "TAILS")]
     y_vss = tracks[("b_sd", "VSS")]
-    x_stack = x_cap + 1.0
+    x_stack = max(end[1] for end in ends.values()) + 1.0
     x_plate = x_stack + 1.5
     vtc.pcell("cmim", x_plate + 0.6, y_tails - 4.5, w="9u", l="9u")
     vtc.stack(x_stack, y_tails, "TopMetal1")
     vtc.box("TopMetal1", x_stack, y_tails - 0.82, x_plate + 1.0, y_tails + 0.82)
-    vtc.stack(x_plate + 2.0, y_vss, "Metal5")
+    vtc.via(2, x_plate + 2.0, y_vss, pad=0.4)
+    vtc.box("Metal3", x_plate + 1.85, y_vss, x_plate + 2.15, y_tails - 3.5)
+    vtc.stack(x_plate + 2.0, y_tails - 3.5, "Metal5", bottom=3)
     for key, x in ((("a_sd", "TAILS"), x_stack), (("b_sd", "VSS"), x_plate + 2.0)):
         y = ends[key][2]
         vtc.box("Metal2", ends[key][1] - 0.3, y - TRACK / 2, x + 0.3, y + TRACK / 2)
