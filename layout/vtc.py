@@ -16,6 +16,7 @@ PITCH = 0.6   # channel track pitch
 TRACK = 0.3   # channel track width
 GAP = 0.8     # device to device in a row
 WELL_GAP = 2.0
+BALANCE = (5.0, 10.0)   # SP balance plate, width and height
 
 LAYERS = {
     "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Activ": (1, 0), "nBuLay": (32, 0), "Via1": (19, 0), "Metal2": (10, 0),
@@ -230,8 +231,8 @@ class Cell:
 
 
 # TRIM
-# Weights on SP from the smallest, then the loads on SM. The taps go down to the gate channel, so the
-# trim has no VSS track on top.
+# Weights on SP from the smallest, then the loads on SM, and the ports at the right end next to the
+# VTC's own NMOS. The taps go down to the gate channel, so the trim has no VSS track on top.
 def draw_trim(layout):
     trim = Cell(layout, "vtc_trim")
     trim.tap("b", "VSS", "b_gate")
@@ -242,7 +243,7 @@ def draw_trim(layout):
     trim.mos("nmos", "b", 2.94, 0.7, 7, "SM", "VSS", "SM")
     trim.mos("nmos", "b", 3.36, 0.7, 8, "SM", "VDD", "SM")
     trim.tap("b", "VSS", "b_gate")
-    ports = {net: -0.6 * (index + 1) for index, net in enumerate(TRIM_PORTS)}
+    ports = {net: trim.x["b"] + 0.6 * index for index, net in enumerate(TRIM_PORTS)}
     extra = [("b_sd" if net in ("SP", "SM") else "b_gate", net, x) for net, x in ports.items()]
     tracks, ends = trim.wire(CHANNELS_TRIM, {"b_sd": 1.2, "b_gate": -2.0}, {}, extra)
     points = {}
@@ -298,7 +299,16 @@ def draw_vtc(layout, name, trim, trim_points):
     for net, (x, y) in trim_points.items():
         channel = "b_sd" if net in ("SP", "SM") else "b_gate"
         vtc.terminals.append((net, x, y_trim + y, channel, 0.2, True))
-    vtc.x["b"] = trim.x["b"]
+    vtc.x["b"] = trim.x["b"] + 0.6 * len(TRIM_PORTS) + GAP
+
+    # SP BALANCE
+    # The trim loads give SM more junction and wire than the weights give SP. A second-metal plate
+    # hanging from the SP track over a first-metal plate on a substrate tap restores the balance.
+    x0, (width, height) = vtc.x["b"], BALANCE
+    vtc.box("Metal2", x0, y_sd - height, x0 + width, y_sd)
+    vtc.box("Metal1", x0, y_sd - height, x0 + width, y_sd - 0.6)
+    vtc.pcell("ptap1", x0 + width / 2 - 0.39, y_sd - height + 0.2, w="0.78u", l="0.78u")
+    vtc.x["b"] = x0 + width + GAP
     vtc.tap("b", "VSS")
     for w, drain, gate, source in NMOS:
         vtc.mos("nmos", "b", w, 0.13, 1, drain, gate, source)
