@@ -70,16 +70,17 @@ NMOS = [   # w, drain, gate, source
 ]
 
 # CHANNELS
-# Tracks are listed from the row outward, and "" leaves a track empty. Each pair of nodes has a quiet
-# or a common net between its two tracks and empty tracks outside them, so both nodes see the same
-# neighbours.
+# Tracks are listed from the row outward, and "" leaves a track empty. SP and SM have TAIL or an
+# empty track between them. AP and AM, and OUTP and OUTM, have a common net between them and empty
+# tracks outside, so both nodes of a pair see the same neighbours.
 CHANNELS_VTC = {
-    "a_gate": ["SP", "VDD", "SM", "", "TAIL", "INM", "INP", "FIREB", "RELEASE", "", "AP", "FIRE", "AM", "",
-               "IBIAS"],
-    "a_sd": ["SP", "TAIL", "SM", "", "SB", "SBS", "FIREB", "IBIAS", "", "AP", "VDD", "AM", "", "OUTP",
-             "RELEASE", "OUTM", "", "TAILS"],
-    "b_sd": ["SP", "VSS", "SM", "", "AP", "FIREB", "AM", "", "OUTP", "RELEASE", "OUTM", "", "REL1", "REL2"],
-    "b_gate": ["SP", "VSS", "SM", "", "AP", "FIRE", "AM", "", "FIREB", "VDD", "T3", "T2", "T1", "T0",
+    "a_gate": ["SP", "", "SM", "", "TAIL", "INM", "INP", "VDD", "FIREB", "RELEASE", "", "AP", "FIRE", "AM",
+               "", "IBIAS"],
+    "a_sd": ["SP", "TAIL", "SM", "", "", "SB", "SBS", "FIREB", "IBIAS", "", "AP", "VDD", "AM", "",
+             "OUTP", "RELEASE", "OUTM", "", "TAILS"],
+    "b_sd": ["SP", "", "SM", "", "AP", "FIREB", "AM", "", "OUTP", "RELEASE", "OUTM", "", "REL1", "REL2",
+             "VSS"],
+    "b_gate": ["SP", "", "SM", "", "AP", "FIRE", "AM", "", "FIREB", "VDD", "VSS", "T3", "T2", "T1", "T0",
                "SEARCH"],
 }
 CHANNELS_TRIM = {
@@ -266,7 +267,7 @@ def draw_vtc(layout, name, trim, trim_points):
     vtc.mos("pmos", "a", 16, 0.13, 4, "TAIL", "TAIL", "TAIL")
     vtc.tap("a", "TAIL")
     vtc.well(start, 4.0)
-    risers = {"SP": vtc.x["a"] + 0.2, "SM": vtc.x["a"] + 1.0}
+    risers = {"SP": vtc.x["a"] + 0.1, "SM": vtc.x["a"] + 1.9}
 
     # BOOST PAIR AND DIODES
     # Halves in the order BP LP BM LM LM BM LP BP, in their own well at SB
@@ -343,6 +344,19 @@ def draw_vtc(layout, name, trim, trim_points):
     return vtc
 
 
+# PICTURE
+# Called with --png FILE, the script also renders vtc_mid for the layout note.
+def render(gds, png):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(gds, 0)
+    view.set_config("background-color", "#ffffff")
+    view.load_layer_props(os.path.join(KLAYOUT_PATH, "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 1400, 800)
+
+
 def main():
     os.makedirs(OUT, exist_ok=True)
     for name in ["vtc_trim"] + list(UNITS):
@@ -352,6 +366,8 @@ def main():
         if name != "vtc_trim":
             draw_vtc(layout, name, trim, points)
         layout.write(os.path.join(OUT, f"{name}.gds"))
+    if "--png" in sys.argv:
+        render(os.path.join(OUT, "vtc_mid.gds"), sys.argv[sys.argv.index("--png") + 1])
 
 
 if __name__ == "__main__":
