@@ -16,7 +16,7 @@ PITCH = 0.6   # channel track pitch
 TRACK = 0.3   # channel track width
 GAP = 0.8     # device to device in a row
 WELL_GAP = 2.0
-BALANCE = (5.0, 10.0)   # SP balance plate, width and height
+BALANCE = (3.0, 10.0)   # SP balance plate, width and height
 
 LAYERS = {
     "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Activ": (1, 0), "nBuLay": (32, 0), "Via1": (19, 0), "Metal2": (10, 0),
@@ -37,6 +37,10 @@ SKEW = {"vtc_lo": "SP", "vtc_mid": None, "vtc_hi": "SM"}
 PORTS = "VDD VSS INP INM FIRE IBIAS SEARCH T3 T2 T1 T0 OUTP OUTM".split()
 TRIM_PORTS = "VDD VSS SP SM SEARCH T3 T2 T1 T0".split()
 PAIRS = [("SP", "SM"), ("AP", "AM"), ("OUTP", "OUTM")]
+
+# The extraction gives the first-metal area and perimeter of a net to one of its transistors as
+# source or drain junction. SP and SM therefore leave their strips and gate bars on third metal.
+THIRD_METAL = {"SP", "SM"}
 
 # DEVICES OF THE SUPPLY WELL AND THE NMOS ROW
 # The P and M halves of the output stages and the release gate mirror about the FIRE device
@@ -94,6 +98,7 @@ class Cell:
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.terminals = []   # (net, x, y, channel, stub width, via at start)
+        self.obstacles = []   # third-metal stubs: x, bottom, top
         self.x = {"a": 0.0, "b": 0.0}
         self.y = {"a": 0.0, "b": 0.0}
 
@@ -179,12 +184,26 @@ class Cell:
             for index, net in enumerate(nets):
                 tracks[(channel, net)] = origins[channel] + step * index
         used = {}
+        placed = list(self.obstacles)
         for net, x, y, channel, width, via_at_start in self.terminals:
             y_track = tracks[(channel, net)]
-            self.box("Metal1", x - width / 2, y, x + width / 2, y_track)
-            self.via(1, x, y_track)
-            if via_at_start:
-                self.via(1, x, y)
+            if net in THIRD_METAL:
+                if not via_at_start:
+                    # pads sized for the minimum first- and second-metal areas
+                    self.via(1, x, y)
+                    across, along = (0.2, 0.145) if width > 0.16 else (0.145, 0.2)
+                    self.box("Metal1", x - across, y - along, x + across, y + along)
+                    self.box("Metal2", x - 0.25, y - 0.145, x + 0.25, y + 0.145)
+                self.via(2, x, y)
+                self.box("Metal3", x - 0.1, y, x + 0.1, y_track)
+                self.via(2, x, y_track)
+                placed.append((x, min(y, y_track) - 0.2, max(y, y_track) + 0.2))
+                self.obstacles.append(placed[-1])
+            else:
+                self.box("Metal1", x - width / 2, y, x + width / 2, y_track)
+                self.via(1, x, y_track)
+                if via_at_start:
+                    self.via(1, x, y)
             used.setdefault((channel, net), []).append(x)
         for channel, net, x in extra:
             used.setdefault((channel, net), []).append(x)
@@ -194,7 +213,6 @@ class Cell:
         channels_of = {}
         for channel, net in used:
             channels_of.setdefault(net, []).append(channel)
-        placed = []
         for net in sorted(channels_of, key=lambda net: net not in risers):
             if len(channels_of[net]) < 2:
                 continue
@@ -297,6 +315,7 @@ def draw_vtc(layout, name, trim, trim_points):
     vtc.y["b"] = y_sd - 1.0
     y_trim = vtc.y["b"] - 2.2
     vtc.cell.insert(db.DCellInstArray(trim.cell.cell_index(), db.DTrans(db.DVector(0, y_trim))))
+    vtc.obstacles = [(x, bottom + y_trim, top + y_trim) for x, bottom, top in trim.obstacles]
     for net, (x, y) in trim_points.items():
         channel = "b_sd" if net in ("SP", "SM") else "b_gate"
         vtc.terminals.append((net, x, y_trim + y, channel, 0.2, True))
