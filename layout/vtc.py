@@ -16,7 +16,6 @@ PITCH = 0.6   # channel track pitch
 TRACK = 0.3   # channel track width
 GAP = 0.8     # device to device in a row
 WELL_GAP = 2.0
-BALANCE = (3.0, 10.0)   # SP balance plate, width and height
 
 LAYERS = {
     "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Activ": (1, 0), "nBuLay": (32, 0), "Via1": (19, 0), "Metal2": (10, 0),
@@ -320,15 +319,6 @@ def draw_vtc(layout, name, trim, trim_points):
         channel = "b_sd" if net in ("SP", "SM") else "b_gate"
         vtc.terminals.append((net, x, y_trim + y, channel, 0.2, True))
     vtc.x["b"] = trim.x["b"] + 0.6 * len(TRIM_PORTS) + GAP
-
-    # SP BALANCE
-    # The trim loads give SM more junction and wire than the weights give SP. A second-metal plate
-    # hanging from the SP track over a first-metal plate on a substrate tap restores the balance.
-    x0, (width, height) = vtc.x["b"], BALANCE
-    vtc.box("Metal2", x0, y_sd - height, x0 + width, y_sd)
-    vtc.box("Metal1", x0, y_sd - height, x0 + width, y_sd - 0.6)
-    vtc.pcell("ptap1", x0 + width / 2 - 0.39, y_sd - height + 0.2, w="0.78u", l="0.78u")
-    vtc.x["b"] = x0 + width + GAP
     vtc.tap("b", "VSS")
     for w, drain, gate, source in NMOS:
         vtc.mos("nmos", "b", w, 0.13, 1, drain, gate, source)

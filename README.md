@@ -2,7 +2,7 @@
 
 fagtwostepadc is a 6-bit, 200 MS/s two-step flash ADC channel for the I or Q baseband of a wideband receiver, on IHP SG13G2 with sg13_lv devices at 1.08 to 1.32 V and -40 to 85 C. A bottom-plate sampled C-DAC serves both steps. Seven StrongARM comparators set a 3-bit coarse code, the C-DAC subtracts it, and three reference-embedded, gain-boosted voltage-to-time converters (VTCs) with eight-fold time interpolation resolve the residue into 17 first-arrival latch decisions. A small SystemVerilog encoder turns the 7 + 17 thermometer bits into the output code one CAP cycle later.
 
-The whole converter exists as first-cut transistor schematics with estimated wire loads. Nothing is drawn yet, and the real-number model, the calibration sequencer and the logic flow are not built. Two configurations judge it: `signoff/fagtwostepadc.toml` holds the converter's rows, and `signoff/vtc.toml` the three VTCs alone, which will be judged on their extracted layouts once they are drawn. What is open is listed in `signoff/pending`, which CI prints.
+The whole converter exists as first-cut transistor schematics with estimated wire loads. The three VTCs and their trim are drawn by `layout/vtc.py` (doc/vtc_layout.md), and the real-number model, the calibration sequencer and the logic flow are not built. Two configurations judge it: `signoff/fagtwostepadc.toml` holds the converter's rows, and `signoff/vtc.toml` the three VTCs alone on their extracted layouts. What is open is listed in `signoff/pending`, which CI prints.
 
 ```
  INP ─┬─ bootstrap x2 ── sampling switches ─┐   ┌───────────────────────────┐
@@ -131,6 +131,7 @@ The design as built costs more. On the 16-sample list a conversion took 23 to 31
 | Folder | Contents |
 |---|---|
 | circuit/ | one SPICE subcircuit a block, and adc_core.spice, which wires them |
+| layout/ | the KLayout script that draws the VTCs and their trim into build/gds |
 | rtl/ | the encoder, its d_cosim wrapper and its Icarus bench |
 | benches/ | ngspice decks and the Python command benches |
 | fagtwostepadc/ | measurement code: waveform files, codes, DNL and INL, SNDR, offsets, worst-of |
