@@ -52,6 +52,7 @@ Notes on the table:
 - (d) A power run after the later capture, before the boost and the dacctl repair. By block the supply splits into clkgen 0.54, VTCs 0.51, comparators 0.38, interpolator 0.32, first-arrival latches 0.26, C-DAC halves 0.17 and dacctl 0.16 mW, and the logic estimate adds 0.57 mW.
 - (e) The ramp bench through a corner header without mismatch (tests/cases/threshold_samples.txt at trims 9, 8, 7, tests/cases/overrange.txt at trims 9, 8, 7).
 - The slow corners convert now. Each needed the later capture (R22) and the faster dacctl set gates (R27), and the trim search finds real codes there (6, 8, 10 at ss_cold and 10, 8, 7 at ss_hot).
+- The VTC configuration judges vtc_gain on the extracted layouts of the three VTCs. In `signoff run signoff/vtc.toml` on commit e6434c2 the least gain was 5.94, 15.28, 7.93 and 4.72 ps/mV at tt, ss_cold, ss_hot and ff_cold (doc/vtc_layout.md).
 - At crossed corners (doc/crossed_corners.md) every block works, and the only new miss is srlatch_resolve at ff, 85 C and 1.08 V (204 ps).
 
 Offsets are referred to the differential input. A VTC offset at the converter input is about 2.2 times its value at the VTC input, because the C-DAC passes the residue with alpha = 0.46 at tt.

@@ -26,8 +26,8 @@ Fix:
 
 ## First metal extracted as junction
 
-After the wiring was made symmetric, every crossing still sat about 2.3 mV lower than on the schematic at tt, and at ss_cold the lagging edges of vtc_lo came 1.80 to 1.94 ns after FIRE, beyond the 1.75 ns that FIRE stays high, so the bench found no time difference. The delay of vtc_mid at tt was 1017 ps against 617 ps on the schematic.
+After the wiring was made symmetric, vtc_mid still crossed at -2.2 mV at tt (+0.07 mV on the schematic) and vtc_lo at -40.2 mV, outside the bench's window, and at ss_cold the lagging edges of vtc_lo came 1.80 to 1.94 ns after FIRE, beyond the 1.75 ns that FIRE stays high, so the bench found no time difference. The delay of vtc_mid at tt was 1017 ps against 617 ps on the schematic.
 
-The cause is in the extraction. The kit's Magic extraction style has no resistance class for n or p diffusion, so each net's first-metal area and perimeter is handed to one of its transistors as source or drain area. In the trim alone, SM's node carries 7.86 um² and 100.3 um of Metal1, exactly the `as` and `ps` that its first load device receives, while its drawn n diffusion is about 3 um². In a whole VTC, SP and SM each carried 21 to 27 um² and 260 to 320 um, simulated as n+ junction, and SM had 5.6 um² more than SP because of its longer trim stubs. With those areas set to 0.2 um² in a trial deck at ss_cold, the edges came 1.37 to 1.60 ns after FIRE.
+The cause is in the extraction. The kit's Magic extraction style lists no resistance class for n or p diffusion (those lines are commented out), and each net's first-metal area and perimeter ends up as the source or drain area of one of its transistors. In the trim alone, SM's node carries 7.86 um² and 100.3 um of Metal1, exactly the `as` and `ps` that its first load device receives, while its drawn n diffusion is about 3 um². In a whole VTC, SP and SM each carried 21 to 27 um² and 260 to 320 um, simulated as n+ junction, and SM had 5.6 um² more than SP. With those areas set to 0.2 um² in a trial deck at ss_cold, the edges came 1.37 to 1.60 ns after FIRE.
 
-Fix: SP and SM leave every strip and gate bar through a via stack and run to their tracks on Metal3, so only the PCell strips stay on Metal1. Their junction areas fell to 12 um² and 143 um, equal on both nodes to within 1%. A 5 um by 10 um balance plate on SP, which had made up for the old difference, is no longer needed and was removed. The remaining extra area is still not real diffusion, and it stays in the figures of the extracted runs.
+Fix: SP and SM leave every strip and gate bar through a via stack and run to their tracks on Metal3, so only the PCell strips stay on Metal1. Their junction areas fell to 12 um² and 143 um, equal on both nodes to within 1%. Before this fix, a 5 um by 10 um plate on SP over first metal on a substrate tap (4.9 fF) had brought vtc_mid to -0.2 mV at tt. With equal junction areas it pushed the crossings up instead, so it was removed. The remaining extra area is still not real diffusion, and it stays in the figures of the extracted runs.
