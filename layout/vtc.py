@@ -18,10 +18,10 @@ GAP = 0.8     # device to device in a row
 WELL_GAP = 2.0
 
 LAYERS = {
-    "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Activ": (1, 0), "nBuLay": (32, 0), "Via1": (19, 0), "Metal2": (10, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
     "Metal2.pin": (10, 2), "Metal2.text": (10, 25), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
     "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "NWell": (31, 0),
+    "NWell": (31, 0), "nBuLay": (32, 0),
 }
 
 # INPUT UNITS PER VTC
