@@ -68,5 +68,5 @@ tests/faults/vtc_input_unit_swapped.patch draws the first input unit of vtc_mid 
 
 The converter's benches can simulate the drawn VTCs when signoff/fagtwostepadc.toml gives vtc_lo, vtc_mid, vtc_hi and vtc_trim a `[[cell]]` entry with their layout (`layout = "build/gds/vtc_mid.gds"` and so on). With those entries, `signoff sim signoff/fagtwostepadc.toml vtc_gain --corner tt` gave the same figures as the VTC configuration (5.94 to 7.13 ps/mV), and `signoff sim signoff/fagtwostepadc.toml vtc_boost --corner tt` gave a boost ratio of 1.30 to 1.36 (gain 5.89 to 7.19 ps/mV with the boost, 4.53 to 5.30 ps/mV with its tail held off), both on the extracted VTCs.
 
-The entries are not in the configuration yet. The converter's planted fault boost_pair_crossed patches the schematic of vtc_mid, and once the VTCs are drawn that patch no longer reaches the simulated netlist. In `signoff run signoff/fagtwostepadc.toml --only faults` with the entries, the boost ratio under the fault stayed at 1.20 to 1.22 at tt, so the row would not catch it. The vtc_boost bench also holds the boost tail off through RELEASE, an inner net that is not labelled in the top cell and loses its name when LVS fails. The fault must be redrawn as a layout fault, and RELEASE labelled, before the entries go in.
+The entries are not in the configuration yet. The converter's planted fault boost_pair_crossed patches the schematic of vtc_mid, and once the VTCs are drawn that patch no longer reaches the simulated netlist. In `signoff run signoff/fagtwostepadc.toml --only faults` with the entries, the boost ratio under the fault stayed at 1.20 to 1.22 at tt and 1.17 to 1.23 at ff_cold, above the limit of 1.15, so the row did not catch it. That run was stopped when it went on to the ramp bench. The vtc_boost bench also holds the boost tail off through RELEASE, an inner net that is not labelled in the top cell and loses its name when LVS fails. The fault must be redrawn as a layout fault, and RELEASE labelled, before the entries go in.
 
