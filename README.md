@@ -2,7 +2,7 @@
 
 fagtwostepadc is a 6-bit, 200 MS/s two-step flash ADC channel for the I or Q baseband of a wideband receiver, on IHP SG13G2 with sg13_lv devices at 1.08 to 1.32 V and -40 to 85 C. A bottom-plate sampled C-DAC serves both steps. Seven StrongARM comparators set a 3-bit coarse code, the C-DAC subtracts it, and three reference-embedded, gain-boosted voltage-to-time converters (VTCs) with eight-fold time interpolation resolve the residue into 17 first-arrival latch decisions. A small SystemVerilog encoder turns the 7 + 17 thermometer bits into the output code one CAP cycle later.
 
-The whole converter exists as first-cut transistor schematics with estimated wire loads. Nothing is drawn yet, and the real-number model, the calibration sequencer and the logic flow are not built. Two configurations judge it: `signoff/fagtwostepadc.toml` holds the converter's rows, and `signoff/vtc.toml` the three VTCs alone, which will be judged on their extracted layouts once they are drawn. What is open is listed in `signoff/pending`, which CI prints.
+The whole converter exists as first-cut transistor schematics with estimated wire loads. The three VTCs and their trim are drawn by `layout/vtc.py` (doc/vtc_layout.md), and the real-number model, the calibration sequencer and the logic flow are not built. Two configurations judge it: `signoff/fagtwostepadc.toml` holds the converter's rows, and `signoff/vtc.toml` the three VTCs alone on their extracted layouts. What is open is listed in `signoff/pending`, which CI prints.
 
 ```
  INP ─┬─ bootstrap x2 ── sampling switches ─┐   ┌───────────────────────────┐
@@ -52,6 +52,7 @@ Notes on the table:
 - (d) A power run after the later capture, before the boost and the dacctl repair. By block the supply splits into clkgen 0.54, VTCs 0.51, comparators 0.38, interpolator 0.32, first-arrival latches 0.26, C-DAC halves 0.17 and dacctl 0.16 mW, and the logic estimate adds 0.57 mW.
 - (e) The ramp bench through a corner header without mismatch (tests/cases/threshold_samples.txt at trims 9, 8, 7, tests/cases/overrange.txt at trims 9, 8, 7).
 - The slow corners convert now. Each needed the later capture (R22) and the faster dacctl set gates (R27), and the trim search finds real codes there (6, 8, 10 at ss_cold and 10, 8, 7 at ss_hot).
+- The VTC configuration judges vtc_gain on the extracted layouts of the three VTCs. In `signoff run signoff/vtc.toml` on commit e6434c2 the least gain was 5.94, 15.28, 7.93 and 4.72 ps/mV at tt, ss_cold, ss_hot and ff_cold (doc/vtc_layout.md).
 - At crossed corners (doc/crossed_corners.md) every block works, and the only new miss is srlatch_resolve at ff, 85 C and 1.08 V (204 ps).
 
 Offsets are referred to the differential input. A VTC offset at the converter input is about 2.2 times its value at the VTC input, because the C-DAC passes the residue with alpha = 0.46 at tt.
@@ -131,6 +132,7 @@ The design as built costs more. On the 16-sample list a conversion took 23 to 31
 | Folder | Contents |
 |---|---|
 | circuit/ | one SPICE subcircuit a block, and adc_core.spice, which wires them |
+| layout/ | the KLayout script that draws the VTCs and their trim into build/gds |
 | rtl/ | the encoder, its d_cosim wrapper and its Icarus bench |
 | benches/ | ngspice decks and the Python command benches |
 | fagtwostepadc/ | measurement code: waveform files, codes, DNL and INL, SNDR, offsets, worst-of |
