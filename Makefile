@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 OUTS := $(addprefix build/signoff/,$(basename $(notdir $(CONFIGS))))
 SHELL := /bin/bash
 
-.PHONY: ramp test pytest rtl cosim signoff cost corners ramp300 mismatch blocks crossed power logic-power clean
+.PHONY: ramp test pytest rtl cosim signoff cost corners ramp300 mismatch cmp-offset-reference blocks crossed power logic-power clean
 
 # CONVERTER ON A RAMP AT TT
 ramp: cosim
@@ -47,6 +47,11 @@ ramp300: cosim
 mismatch:
 	signoff sim $(CONFIG) cmp_offset --corner tt --samples 20
 	signoff sim $(CONFIG) vtc_offset --corner tt --samples 20
+
+# Offset bench against a bisection on the decisions at reltol=1e-4, about 40 core-minutes a sample
+cmp-offset-reference:
+	signoff sim $(CONFIG) cmp_offset --corner tt --samples 2 -j 2 --out build/cmp_offset_reference
+	$(PYTHON) scripts/cmp_offset_reference.py --centered --span 4 --rounds 5 build/cmp_offset_reference/spec/cmp_offset/tt_sample_*
 
 blocks:
 	@for bench in vtc_gain vtc_boost tdi srlatch cmp_block bootstrap clkgen dacctl; do \

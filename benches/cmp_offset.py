@@ -6,14 +6,16 @@ import converter
 from fagtwostepadc import ngspice, waveforms
 from fagtwostepadc.offset import OffsetError, line_crossing
 
-LEAD = -0.075                       # V from the first threshold, not read
-SPACER = -0.040                     # V from the first threshold, also the slope point of comparator 1
+SPACER = -0.040                     # V from the first threshold, before each round
 LIMIT = 0.045                       # V, largest second input from a threshold
-GRID = (0.40e-9, 1.30e-9, 50e-12)   # after each sampling edge: first, last, step
-RESET_GRID = (2.90e-9, 3.80e-9, 150e-12)
+GRID = (0.55e-9, 1.00e-9, 50e-12)   # after each sampling edge: first, last, step
+WINDOW = (0.40e-9, 1.70e-9)         # after each sampling edge, at TIGHT
+TIGHT = "trtol=7"
+LOOSE = "trtol=20"                  # as in converter.COARSE_OPTIONS
 LEVEL = 0.55                        # latch common mode, in VDD, at the first read
 SWING = 0.35                        # latch difference, in VDD, that ends the final read
-LATE_STEP = 1.40e-9                 # after the spacer's sampling edge
+LINEAR = 0.30                       # largest latch difference, in VDD, that places a second input
+NEAR = 0.6                          # largest ratio of two reads on one side of the zero
 RECORD = "latch.txt"
 CLOCK = "v(xfront.cmpclk)"
 
@@ -31,23 +33,21 @@ def latch_nodes(j):
 def fixed_inputs():
     """Differential inputs of the unread first conversion, the first round and the spacer.
 
-    At ss_cold the first conversion after the warm-up left comparator 1's latch
-    difference 0.28 V above the one read a conversion later, so no comparator is
-    read in it. A comparator's previous decision moves its threshold through the
-    charge it leaves in the latch, so the unread first conversion and the spacer lie below the first
-    threshold and every read comparator comes from a decision down."""
+    A comparator's previous decision moves its threshold through the charge it leaves
+    in the latch, so the unread first conversion and the spacer lie below the first
+    threshold and every read comparator comes from a decision down. Both sit at the
+    same input, so comparator 1 follows the same decision in its two conversions."""
     first = converter.THRESHOLDS[0]
-    return [first + LEAD] + list(converter.THRESHOLDS) + [first + SPACER]
+    return [first + SPACER] + list(converter.THRESHOLDS) + [first + SPACER]
 
 
 def drive(timing):
     """Inputs through 50 ohm per pin. The second round's levels are DC sources that the
     control section sets once the first round is read, each gated by a window with
     the same 100 ps edges as the fixed steps. Every step comes 0.5 ns after the
-    sampling edge before it, as in converter.staircase, except the step into the
-    second round, which waits until the spacer has been read."""
+    sampling edge before it, as in converter.staircase."""
     def edge(n):
-        return timing.sampling(n - 1) + (LATE_STEP if n == SECOND[0] else 0.5e-9)
+        return timing.sampling(n - 1) + 0.5e-9
 
     fixed = fixed_inputs()
     points = [(0.0, fixed[0])]
@@ -70,60 +70,64 @@ def drive(timing):
 
 
 def grid(timing):
-    """A source that loads nothing and only sets breakpoints, through each comparator
-    evaluation that is read and through each comparator reset that precedes one.
-
-    At COARSE_OPTIONS the solver crosses the latch regeneration in two or three
-    steps, so the latch voltages at a fixed time depend on where those steps fell,
-    and a bisection on comparator 7 settled 9 mV away from one at OPTIONS. In the
-    reset the same coarse steps left the latch's NP and NM 8 mV apart instead of
-    1.5 mV, which moved the next threshold by about 1.3 mV. Each breakpoint restarts
-    the step at a tenth of the spacing."""
-    def times(window, n):
-        first, last, step = window
-        return [timing.sampling(n) + delay for delay in np.arange(first, last + step / 2, step)]
-
-    points = []
-    for n in range(COUNT):
-        points += times(GRID, n) if n > 0 else []
-        points += times(RESET_GRID, n) if n < COUNT - 1 else []
+    """A source that loads nothing and only sets breakpoints through each comparator
+    evaluation. Each breakpoint restarts the step at a tenth of the spacing."""
+    first, last, step = GRID
+    points = [timing.sampling(n) + delay for n in range(COUNT) for delay in np.arange(first, last - step / 2, step)]
     pwl = " ".join(f"{t:.6e} {k % 2}" for k, t in enumerate(points))
     return [f"VGRID GRID 0 PWL(0 0 {pwl})", "RGRID GRID 0 1k"]
 
 
 def placement(setting, timing):
-    """Control lines that read the first round and set the second round's levels. Each
-    comparator's second input is its first read divided by comparator 1's slope
-    between the spacer and its first conversion, which differs from the others' by
-    10 to 20 percent, so the second input lands within a few millivolts of the
-    threshold."""
+    """Control lines that read the first round and set the second round's levels.
+
+    Each comparator is read where its latch common mode first falls through LEVEL,
+    before the latch has regenerated far, and again at the same delay in the conversion
+    before, whose input lay 75 mV lower (40 mV for comparator 1). The second input is
+    the first read divided by the slope between the two. The slopes differ by up to a
+    factor of two between comparators of one sample. A read beyond LINEAR only gives a
+    sign, so the second input then steps LIMIT the other way."""
     level = LEVEL * setting.vdd
-    spacer_after = timing.sampling(8) - timing.sampling(1)
-    lines = [f"stop when time = {timing.sampling(8) + GRID[1] + 50e-12:.6e}", "run"]
-    for j, n in enumerate(FIRST, start=1):
+    linear = LINEAR * setting.vdd
+    lines = []
+    for j, (n, threshold) in enumerate(zip(FIRST, converter.THRESHOLDS), start=1):
         xp, xm = latch_nodes(j)
         start = timing.sampling(n)
-        lines += [f"let common{j} = ({xp} + {xm})/2", f"let difference{j} = {xp} - {xm}",
-                  f"meas tran read{j} when common{j}={level:.4f} fall=1 from={start + GRID[0]:.4e} "
-                  f"to={start + GRID[1]:.4e}",
-                  f"meas tran first{j} find difference{j} at=$&read{j}"]
-    lines += [f"let spacer_read = read1 + {spacer_after:.4e}", "meas tran spacer find difference1 at=$&spacer_read",
-              f"let slope = (first1 - spacer)/{-SPACER}", "if slope <= 0",
-              "  echo \"error: comparator 1 reads $&first1 V at its threshold and $&spacer V below it\"", "end"]
-    for j, threshold in enumerate(converter.THRESHOLDS, start=1):
-        lines += [f"let x = -first{j}/slope", f"if x > {LIMIT}", f"  let x = {LIMIT}", "end",
-                  f"if x < {-LIMIT}", f"  let x = {-LIMIT}", "end", f"let level = {threshold:.6f} + x",
-                  f"alter vl{j} dc = $&level", f"echo \"level{j} = $&level\""]
-    return lines + ["resume"]
+        below = fixed_inputs()[n - 1] - threshold
+        lines += [f"let common = ({xp} + {xm})/2", f"let difference = {xp} - {xm}",
+                  f"meas tran read when common={level:.4f} fall=1 from={start + GRID[0]:.4e} to={start + GRID[1]:.4e}",
+                  "meas tran first find difference at=$&read", f"let before = read - {timing.period:.4e}",
+                  "meas tran below find difference at=$&before", f"let slope = (first - below)/{-below:.4f}",
+                  "let x = -first/slope", "if slope <= 0",
+                  f"  echo \"error: comparator {j} reads $&first V at its threshold and $&below V {-below * 1e3:.0f} mV "
+                  "below it\"", "end", f"if abs(first) > {linear:.4f}", f"  let x = -sgn(first)*{LIMIT}", "end",
+                  f"if x > {LIMIT}", f"  let x = {LIMIT}", "end", f"if x < {-LIMIT}", f"  let x = {-LIMIT}", "end",
+                  f"let level = {threshold:.6f} + x", f"alter vl{j} dc = $&level", f"echo \"level{j} = $&level\""]
+    return lines
+
+
+def control(setting, timing, stop):
+    """Stops of the transient: the placement after the first round, and the switch to
+    TIGHT through each evaluation and the comparator reset after it.
+
+    With trtol=20 throughout, the zeros moved by up to 3.5 mV against a bisection at
+    reltol=1e-4, even with breakpoints through the reads, and the previous conversion's
+    reset moved them as well. trtol=7 throughout costs a quarter more."""
+    steps = [(timing.sampling(FIRST[-1]) + GRID[1], placement(setting, timing))]
+    for n in range(COUNT):
+        steps.append((timing.sampling(n) + WINDOW[0], [f"option {TIGHT}"]))
+        if n < COUNT - 1:
+            steps.append((timing.sampling(n) + WINDOW[1], [f"option {LOOSE}"]))
+    return converter.stepped(stop, [], sorted(steps, key=lambda step: step[0]))
 
 
 def deck(setting, timing):
-    stop = timing.sampling(COUNT - 1) + GRID[1] + 50e-12
+    stop = timing.sampling(COUNT - 1) + GRID[1]
     saved = " ".join([node for j in range(1, 8) for node in latch_nodes(j)] + [CLOCK])
     lines = [f"coarse comparator offsets at {setting.corner}", *converter.includes(setting),
              *converter.supplies(setting.vdd), *timing.clock(setting.vdd), *converter.front_controls(setting),
              *drive(timing), *converter.front_instance(), *grid(timing), converter.COARSE_OPTIONS,
-             f".tran 100p {stop:.4e}", f".save {saved}", ".control", *placement(setting, timing),
+             f".tran 100p {stop:.4e}", f".save {saved}", ".control", *control(setting, timing, stop),
              "set wr_singlescale", "set wr_vecnames", f"wrdata {RECORD} {saved}", "rusage time traniter tranpoints",
              ".endc", ".end"]
     return "\n".join(lines) + "\n", stop
@@ -134,15 +138,10 @@ def read_delay(record, timing, j, vdd):
     conversions.
 
     The read starts where the latch common mode of the first conversion falls through
-    LEVEL and ends where either latch difference reaches SWING, or at the last forced
-    time point. With mismatch the zero of the latch difference still moved by up to
-    3 mV for 100 ps after LEVEL, as the cross-coupled PMOS pair took over, and the
-    zero at the end of the read agreed with a bisection on the decisions at OPTIONS
-    within 1 mV.
-
-    The comparators reset at the deadline, before the end of the grid, and the reset
-    pulls both latch nodes up at once, so the read also ends where the comparator clock
-    of either conversion starts to fall (0.9 VDD)."""
+    LEVEL and ends where either latch difference reaches SWING, or where the comparator
+    clock of either conversion starts to fall (0.9 VDD) at the deadline. The zero of the
+    latch difference keeps moving by 1 to 2 mV for about 150 ps after LEVEL, so the
+    latest read is the one nearest the decision."""
     xp, xm = (record[node] for node in latch_nodes(j))
     first, second = timing.sampling(FIRST[j - 1]), timing.sampling(SECOND[j - 1])
     delays = np.arange(GRID[0], GRID[1], 1e-12)
@@ -162,22 +161,43 @@ def read_delay(record, timing, j, vdd):
     return delays[ended[0]] if ended.size else delays[-1]
 
 
+def zero(j, inputs, reads):
+    """Zero of the line through a comparator's two reads.
+
+    The reads must lie on both sides of the zero. Otherwise the nearer read must be at
+    most NEAR of the farther one, and the zero must lie beyond the pair by no more than
+    its spacing, or 1 mV for a closer pair. Two reads on one side that have both
+    regenerated give a line that can cross anywhere."""
+    def failure(reason):
+        return ngspice.SimulationError(f"comparator {j}: latch reads {reads[0] * 1e3:+.1f} and {reads[1] * 1e3:+.1f} mV "
+                                       f"at {inputs[0] * 1e3:+.1f} and {inputs[1] * 1e3:+.1f} mV {reason}")
+
+    try:
+        crossing = line_crossing(inputs, reads)
+    except OffsetError as error:
+        raise ngspice.SimulationError(f"comparator {j}: {error}") from None
+    if (reads[1] - reads[0]) * (inputs[1] - inputs[0]) <= 0:
+        raise failure("fall with a rising input")
+    if reads[0] * reads[1] > 0:
+        near, far = sorted(abs(read) for read in reads)
+        if near > NEAR * far:
+            raise failure("lie on one side, too close to each other")
+        if max(min(inputs) - crossing, crossing - max(inputs)) > max(abs(inputs[1] - inputs[0]), 1e-3):
+            raise failure(f"lie on one side, too far from their zero at {crossing * 1e3:+.1f} mV")
+    return crossing
+
+
 def offsets(record, timing, vdd, levels):
     """Offset of each comparator, referred to the converter input: the zero of the
     line through its latch differences in its two conversions, read at the same delay
-    after their sampling edges. The second input lies within a few millivolts of the
-    zero, so the curvature of the first read hardly moves it."""
+    after their sampling edges."""
     result = []
     for j, (first, second, threshold) in enumerate(zip(FIRST, SECOND, converter.THRESHOLDS), start=1):
         delay = read_delay(record, timing, j, vdd)
         xp, xm = (record[node] for node in latch_nodes(j))
         reads = [float(np.interp(timing.sampling(n) + delay, record.scale, xp - xm)) for n in (first, second)]
         inputs = [0.0, levels[j - 1] - threshold]
-        try:
-            zero = line_crossing(inputs, reads)
-        except OffsetError as error:
-            raise ngspice.SimulationError(f"comparator {j}: {error}") from None
-        result.append((zero, delay, inputs[1], reads))
+        result.append((zero(j, inputs, reads), delay, inputs[1], reads))
     return result
 
 
@@ -188,10 +208,10 @@ def main():
     log, seconds = converter.run(setting, "cmp_offset", text)
     levels = ngspice.require(ngspice.read_figures(log), [f"level{j}" for j in range(1, 8)], "the placement")
     record = waveforms.read_wrdata(setting.folder / RECORD, stop_time=stop)
-    for j, (zero, delay, second, reads) in enumerate(offsets(record, timing, setting.vdd, levels), start=1):
+    for j, (offset, delay, second, reads) in enumerate(offsets(record, timing, setting.vdd, levels), start=1):
         print(f"# comparator {j}: read {delay * 1e9:.3f} ns after sampling, latch {reads[0] * 1e3:+.1f} mV "
               f"at the threshold and {reads[1] * 1e3:+.1f} mV at {second * 1e3:+.1f} mV")
-        print(f"offset_mv = {zero * 1e3:.2f}")
+        print(f"offset_mv = {offset * 1e3:.2f}")
     print(f"conversions = {COUNT}")
     print(f"seconds = {seconds:.1f}")
 
