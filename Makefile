@@ -48,10 +48,10 @@ mismatch:
 	signoff sim $(CONFIG) cmp_offset --corner tt --samples 20
 	signoff sim $(CONFIG) vtc_offset --corner tt --samples 20
 
-# Offset bench against a bisection on the decisions at reltol=1e-4, about 40 core-minutes a sample
+# Offset bench against a bisection on the decisions at reltol=1e-4, about 26 core-minutes a sample
 cmp-offset-reference:
 	signoff sim $(CONFIG) cmp_offset --corner tt --samples 2 -j 2 --out build/cmp_offset_reference
-	$(PYTHON) scripts/cmp_offset_reference.py --centered --span 4 --rounds 5 build/cmp_offset_reference/spec/cmp_offset/tt_sample_*
+	$(PYTHON) scripts/cmp_offset_reference.py build/cmp_offset_reference/spec/cmp_offset/tt_sample_*
 
 blocks:
 	@for bench in vtc_gain vtc_boost tdi srlatch cmp_block bootstrap clkgen dacctl; do \

@@ -33,10 +33,12 @@ def latch_nodes(j):
 def fixed_inputs():
     """Differential inputs of the unread first conversion, the first round and the spacer.
 
-    A comparator's previous decision moves its threshold through the charge it leaves
-    in the latch, so the unread first conversion and the spacer lie below the first
-    threshold and every read comparator comes from a decision down. Both sit at the
-    same input, so comparator 1 follows the same decision in its two conversions."""
+    At ss_cold the first conversion after the warm-up left comparator 1's latch
+    difference 0.28 V above the one read a conversion later, so no comparator is read
+    in it. A comparator's previous decision moves its threshold through the charge it
+    leaves in the latch, so the unread first conversion and the spacer lie below the
+    first threshold and every read comparator comes from a decision down. Both sit at
+    the same input, so comparator 1 follows the same decision in its two conversions."""
     first = converter.THRESHOLDS[0]
     return [first + SPACER] + list(converter.THRESHOLDS) + [first + SPACER]
 
@@ -71,7 +73,10 @@ def drive(timing):
 
 def grid(timing):
     """A source that loads nothing and only sets breakpoints through each comparator
-    evaluation. Each breakpoint restarts the step at a tenth of the spacing."""
+    evaluation, the unread one included. Without them the solver crossed the latch
+    regeneration in two or three steps, so the latch voltages at a fixed time depended
+    on where those steps fell. Each breakpoint restarts the step at a tenth of the
+    spacing."""
     first, last, step = GRID
     points = [timing.sampling(n) + delay for n in range(COUNT) for delay in np.arange(first, last - step / 2, step)]
     pwl = " ".join(f"{t:.6e} {k % 2}" for k, t in enumerate(points))
@@ -110,9 +115,10 @@ def control(setting, timing, stop):
     """Stops of the transient: the placement after the first round, and the switch to
     TIGHT through each evaluation and the comparator reset after it.
 
-    With trtol=20 throughout, the zeros moved by up to 3.5 mV against a bisection at
-    reltol=1e-4, even with breakpoints through the reads, and the previous conversion's
-    reset moved them as well. trtol=7 throughout costs a quarter more."""
+    At trtol=20 throughout, with breakpoints through the reads alone, the zeros lay up
+    to 2.7 mV from a bisection on the decisions at reltol=1e-4, and trtol=7 throughout
+    costs a quarter more (Converter benches: failures met during design, Comparator read
+    from two saturated latches)."""
     steps = [(timing.sampling(FIRST[-1]) + GRID[1], placement(setting, timing))]
     for n in range(COUNT):
         steps.append((timing.sampling(n) + WINDOW[0], [f"option {TIGHT}"]))

@@ -9,8 +9,8 @@ import converter  # noqa: E402
 from fagtwostepadc import ngspice  # noqa: E402
 
 OPTIONS = ".option method=gear reltol=1e-4 trtol=7"
-LEAD = -0.075         # V from the first threshold, as in the offset bench
-SPACER = -0.040
+LEAD = -0.075         # V from the first threshold, in the unread conversion
+SPACER = -0.040       # V from the first threshold, after each round
 DECISION = 3.5e-9     # after the sampling edge, while C holds the decision
 
 

@@ -60,6 +60,26 @@ Fix: the offset bench forces breakpoints every 50 ps through each evaluation it 
 
 ## Comparator read from two saturated latches
 
-With the comparators reset at the deadline, cmp_offset ends each read before CMPCLK starts to fall, 0.79 to 0.87 ns after sampling at tt. In a 20-sample run at tt on that design, comparator 1 of sample 4 had already regenerated fully at its first input: the latch read -422 mV at the threshold, so the second input was placed only 0.9 mV away and read -417 mV, and the line through the two points crossed zero at +77.8 mV. The other 139 reads lay within 24.2 mV.
+With the comparators reset at the deadline, cmp_offset ends each read before CMPCLK starts to fall, 0.79 to 0.87 ns after sampling at tt. In a 20-sample run at tt on that design, comparator 1 of sample 4 read +77.8 mV, where the other 139 reads lay within 24.2 mV. Its two latch reads, at the threshold and 0.9 mV above it, were -422 and -417 mV, so the line through them crossed zero far outside the pair.
 
-Not fixed yet. The second input must be placed from a read that is not saturated, or the read taken earlier for a comparator whose latch has settled, and a pair of saturated reads must fail the run rather than give a figure.
+The placement had read comparator 1 at -3.4 mV where its common mode crossed 0.55 VDD and had put the second input only 0.9 mV higher. Rerun at `reltol=5e-4` with a spacer before each input, the same comparator decided down at +3 mV and up at +8 mV, and its latch differences at 0 and +0.9 mV lay 13 mV apart 0.775 ns after sampling, where the bench had read them within 0.1 mV of each other. Its first conversion followed the unread conversion, which had no breakpoints through its evaluation and through the comparator reset at the deadline, while its second followed the spacer, which had them. We take it that the coarse steps gave comparator 1 a different threshold in each conversion. The other comparators were placed from comparator 1's slope, which put their second inputs up to 45% short of the zero, so a second read on the same side of the zero was common.
+
+Fix:
+
+- Every conversion gets the same breakpoints, every 50 ps from 0.55 to 0.95 ns after sampling, and the unread conversion sits at the spacer's input (40 mV below the first threshold), so both conversions of comparator 1 follow the same decision.
+- The solver runs at `trtol=7` from 0.4 to 1.7 ns after each sampling edge, through the evaluation and the comparator reset, and at `trtol=20` elsewhere. The control section switches the option at stops.
+- Each comparator's second input comes from its own slope, between its read at the threshold and its read in the conversion before (75 mV lower, or 40 mV for comparator 1), both at the delay where its common mode crosses 0.55 VDD. A first read beyond 0.3 VDD only gives a sign, and the second input then steps 45 mV the other way.
+- A zero is reported only if the two reads lie on both sides of it, or if the nearer read is at most 0.6 of the farther one and the zero lies beyond the pair by no more than its spacing (1 mV for a closer pair). Any other pair stops the bench with both reads in the message. The misread of sample 4 stops it.
+
+The table compares the bench with a bisection on the decisions C1 to C7 at `reltol=1e-4` (scripts/cmp_offset_reference.py, 0.25 mV brackets). Every row but the first has the new placement and the unread conversion at the spacer's input. Cost is counted in solver iterations, which took 10 to 14 ms each depending on the load.
+
+| setting | sample 1, largest difference | iterations |
+|---|---|---|
+| `trtol=20`, breakpoints from 0.4 to 1.3 ns and from 2.9 to 3.8 ns, old placement | 0.64 mV | 12100 |
+| `trtol=7` throughout, breakpoints as in the first row | 0.80 mV | 15000 |
+| `trtol=7` throughout, breakpoints from 0.55 to 0.95 ns | 1.02 mV | 13400 |
+| `trtol=7` throughout, no breakpoints | 3.55 mV | 12200 |
+| `trtol=20` throughout, breakpoints from 0.55 to 0.95 ns, `.tran` step 250 ps | 2.70 mV | 9300 |
+| `trtol=7` from 0.4 to 1.7 ns, `trtol=20` elsewhere, breakpoints from 0.55 to 0.95 ns | 0.84 mV | 10700 |
+
+On sample 4 the last setting lies within 0.55 mV of the bisection on every comparator, which puts comparator 1 at +3.1 mV. `reltol=5e-3` outside the windows saved nothing and gave a comparator two reads 190 mV apart for inputs 0.1 mV apart. With `.option klu` the first run stopped on a time step too small at VRT, 1.2 ns into the unread conversion, and was run again at `reltol=5e-4`.
