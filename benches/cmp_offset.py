@@ -15,7 +15,8 @@ LOOSE = "trtol=20"                  # as in converter.COARSE_OPTIONS
 LEVEL = 0.55                        # latch common mode, in VDD, at the first read
 SWING = 0.35                        # latch difference, in VDD, that ends the final read
 LINEAR = 0.30                       # largest latch difference, in VDD, that places a second input
-NEAR = 0.6                          # largest ratio of two reads on one side of the zero
+NEAR = 3                            # farthest zero beyond a pair on one side, in pair spacings
+BEYOND = 4e-3                       # V, and in any case
 RECORD = "latch.txt"
 CLOCK = "v(xfront.cmpclk)"
 
@@ -170,26 +171,21 @@ def read_delay(record, timing, j, vdd):
 def zero(j, inputs, reads):
     """Zero of the line through a comparator's two reads.
 
-    The reads must lie on both sides of the zero. Otherwise the nearer read must be at
-    most NEAR of the farther one, and the zero must lie beyond the pair by no more than
-    its spacing, or 1 mV for a closer pair. Two reads on one side that have both
-    regenerated give a line that can cross anywhere."""
-    def failure(reason):
-        return ngspice.SimulationError(f"comparator {j}: latch reads {reads[0] * 1e3:+.1f} and {reads[1] * 1e3:+.1f} mV "
-                                       f"at {inputs[0] * 1e3:+.1f} and {inputs[1] * 1e3:+.1f} mV {reason}")
-
+    The reads should lie on both sides of the zero. A pair on one side is kept if the
+    zero lies beyond it by at most NEAR times its spacing and by at most BEYOND, which
+    holds the nearer read below three quarters of the farther one. Two reads on one
+    side that have both regenerated give a line that can cross anywhere."""
     try:
         crossing = line_crossing(inputs, reads)
     except OffsetError as error:
         raise ngspice.SimulationError(f"comparator {j}: {error}") from None
+    pair = (f"comparator {j}: latch reads {reads[0] * 1e3:+.1f} and {reads[1] * 1e3:+.1f} mV "
+            f"at {inputs[0] * 1e3:+.1f} and {inputs[1] * 1e3:+.1f} mV")
     if (reads[1] - reads[0]) * (inputs[1] - inputs[0]) <= 0:
-        raise failure("fall with a rising input")
-    if reads[0] * reads[1] > 0:
-        near, far = sorted(abs(read) for read in reads)
-        if near > NEAR * far:
-            raise failure("lie on one side, too close to each other")
-        if max(min(inputs) - crossing, crossing - max(inputs)) > max(abs(inputs[1] - inputs[0]), 1e-3):
-            raise failure(f"lie on one side, too far from their zero at {crossing * 1e3:+.1f} mV")
+        raise ngspice.SimulationError(f"{pair} fall with a rising input")
+    beyond = max(min(inputs) - crossing, crossing - max(inputs))
+    if reads[0] * reads[1] > 0 and beyond > min(NEAR * abs(inputs[1] - inputs[0]), BEYOND):
+        raise ngspice.SimulationError(f"{pair} lie on one side, too far from their zero at {crossing * 1e3:+.1f} mV")
     return crossing
 
 

@@ -19,8 +19,13 @@ def test_pair_on_one_side_near_its_zero():
 
 def test_two_regenerated_reads_fail():
     # Sample 4 at tt: both latches at the swing that ends the read, 0.9 mV apart
-    with pytest.raises(SimulationError, match="too close"):
+    with pytest.raises(SimulationError, match="too far"):
         zero(1, [0.0, 0.0009], [-0.4219, -0.4169])
+
+
+def test_zero_just_beyond_a_close_pair():
+    # Sample 3 at tt, comparator 3: placed 1.0 mV above the threshold, zero 1.4 mV further
+    assert zero(3, [0.0, 0.0010], [-0.4247, -0.2435]) == pytest.approx(0.00234, abs=1e-5)
 
 
 def test_zero_far_beyond_the_pair_fails():
