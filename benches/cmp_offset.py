@@ -8,6 +8,7 @@ from fagtwostepadc.offset import OffsetError, line_crossing
 
 SPACER = -0.040                     # V from the first threshold, before each round
 LIMIT = 0.045                       # V, largest second input from a threshold
+STEP = 2e-3                         # V, smallest second input from a threshold
 GRID = (0.55e-9, 1.00e-9, 50e-12)   # after each sampling edge: first, last, step
 WINDOW = (0.40e-9, 1.70e-9)         # after each sampling edge, at TIGHT
 TIGHT = "trtol=7"
@@ -92,7 +93,9 @@ def placement(setting, timing):
     before, whose input lay 75 mV lower (40 mV for comparator 1). The second input is
     the first read divided by the slope between the two. The slopes differ by up to a
     factor of two between comparators of one sample. A read beyond LINEAR only gives a
-    sign, so the second input then steps LIMIT the other way."""
+    sign, so the second input then steps LIMIT the other way. The zero still moves by up
+    to 4 mV after this read, so a second input is kept at least STEP from the threshold,
+    or the two reads of a comparator near its threshold could not be told apart."""
     level = LEVEL * setting.vdd
     linear = LINEAR * setting.vdd
     lines = []
@@ -108,7 +111,8 @@ def placement(setting, timing):
                   f"  echo \"error: comparator {j} reads $&first V at its threshold and $&below V {-below * 1e3:.0f} mV "
                   "below it\"", "end", f"if abs(first) > {linear:.4f}", f"  let x = -sgn(first)*{LIMIT}", "end",
                   f"if x > {LIMIT}", f"  let x = {LIMIT}", "end", f"if x < {-LIMIT}", f"  let x = {-LIMIT}", "end",
-                  f"let level = {threshold:.6f} + x", f"alter vl{j} dc = $&level", f"echo \"level{j} = $&level\""]
+                  f"if abs(x) < {STEP}", "  if x < 0", f"    let x = {-STEP}", "  else", f"    let x = {STEP}", "  end",
+                  "end", f"let level = {threshold:.6f} + x", f"alter vl{j} dc = $&level", f"echo \"level{j} = $&level\""]
     return lines
 
 
