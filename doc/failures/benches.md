@@ -68,7 +68,7 @@ Fix:
 
 - Every conversion gets the same breakpoints, every 50 ps from 0.55 to 0.95 ns after sampling, and the unread conversion sits at the spacer's input (40 mV below the first threshold), so both conversions of comparator 1 follow the same decision.
 - The solver runs at `trtol=7` from 0.4 to 1.7 ns after each sampling edge, through the evaluation and the comparator reset, and at `trtol=20` elsewhere. The control section switches the option at stops.
-- Each comparator's second input comes from its own slope, between its read at the threshold and its read in the conversion before (75 mV lower, or 40 mV for comparator 1), both at the delay where its common mode crosses 0.55 VDD. A first read beyond 0.3 VDD only gives a sign, and the second input then steps 45 mV the other way.
+- Each comparator's second input comes from its own slope, between its read at the threshold and its read in the conversion before (75 mV lower, or 40 mV for comparator 1), both at the delay where its common mode crosses 0.55 VDD. A first read beyond 0.3 VDD only gives a sign, and the second input then steps 45 mV the other way. The second input is kept at least 2 mV from the threshold, because the zero still moves by up to 4 mV after this read. Without that floor, comparator 6 of sample 6 read -0.1 mV at its threshold, was placed 0.04 mV higher and read +425 and +429 mV in its two conversions, with its zero 3.8 mV below. That sample had stopped early at the loose setting and was run again at `reltol=5e-4`.
 - A zero is reported only if the two reads lie on both sides of it, or if it lies beyond the pair by at most three times the pair's spacing and at most 4 mV, which keeps the nearer read below three quarters of the farther one. Any other pair stops the bench with both reads in the message. The misread of sample 4 stops it. A first limit of once the spacing stopped sample 3, whose comparator 3 was placed 1.0 mV above its threshold with its zero 1.4 mV further on.
 
 The table compares the bench with a bisection on the decisions C1 to C7 at `reltol=1e-4` (scripts/cmp_offset_reference.py, 0.25 mV brackets). Every row but the first has the new placement and the unread conversion at the spacer's input. Cost is counted in solver iterations, which took 10 to 14 ms each depending on the load.
