@@ -83,3 +83,5 @@ The table compares the bench with a bisection on the decisions C1 to C7 at `relt
 | `trtol=7` from 0.4 to 1.7 ns, `trtol=20` elsewhere, breakpoints from 0.55 to 0.95 ns | 0.84 mV | 10700 |
 
 On sample 4 the last setting lies within 0.55 mV of the bisection on every comparator, which puts comparator 1 at +3.1 mV. `reltol=5e-3` outside the windows saved nothing and gave a comparator two reads 190 mV apart for inputs 0.1 mV apart. With `.option klu` the first run stopped on a time step too small at VRT, 1.2 ns into the unread conversion, and was run again at `reltol=5e-4`.
+
+In the 20-sample run at tt that followed, with 8 to 15 runnable processes on the 8 cores, a sample took 10700 to 11500 iterations and 126 to 223 s, against 12100 iterations and 138 s for the old bench under a lighter load. Sample 6 stopped on a time step too small at the loose setting and ran again at `reltol=5e-4` (497 s in all), so the convergence failures of the loose setting are still there and still cost a second run. The row was met with 140 values from -23.6 to +23.6 mV.
