@@ -30,6 +30,7 @@ TRIM_PINS = {"lo": "TRIM_LO", "mid": "TRIM_MID", "hi": "TRIM_HI"}
 # comparator offset bench on a singular matrix at COARSE_OPTIONS.
 OPTIONS = ".option method=gear reltol=5e-4 trtol=7 klu"
 COARSE_OPTIONS = ".option method=gear reltol=2e-3 trtol=20"
+RERUN_OPTIONS = ".option method=gear reltol=5e-4 trtol=7"
 FINE_LOAD = {"top": "300f", "fire": "45f"}   # three VTC inputs and FIRE gates with wiring
 
 # Supplies, references, bias and control pins rise from 0 V at the start of every
@@ -273,7 +274,7 @@ def run(setting, name, text, minutes=30):
     """Write and run one deck in the bench folder; returns its log and run seconds.
 
     A deck at COARSE_OPTIONS that stops on a convergence failure is run once more at
-    OPTIONS. At the loose setting five of twenty mismatch samples of the front end
+    RERUN_OPTIONS, the fine setting without KLU. At the loose setting five of twenty mismatch samples of the front end
     stopped with a time step too small at the VRT node, and the same samples run
     through at the tighter one."""
     deck = setting.folder / f"{name}.sp"
@@ -286,8 +287,8 @@ def run(setting, name, text, minutes=30):
         if COARSE_OPTIONS not in text or not logged.exists() or not ngspice.convergence_failure(logged.read_text()):
             raise
         # The log keeps the solver's message; quoting it here would read as a failed run.
-        print(f"# {name}: run again with {OPTIONS}, the first run stopped early")
-        deck.write_text(text.replace(COARSE_OPTIONS, OPTIONS))
+        print(f"# {name}: run again with {RERUN_OPTIONS}, the first run stopped early")
+        deck.write_text(text.replace(COARSE_OPTIONS, RERUN_OPTIONS))
         log = ngspice.run(deck, timeout=minutes * 60)
     return log, time.time() - start
 
