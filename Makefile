@@ -6,11 +6,7 @@ JOBS ?= $(shell nproc)
 OUTS := $(addprefix build/signoff/,$(basename $(notdir $(CONFIGS))))
 SHELL := /bin/bash
 
-<<<<<<< HEAD
-.PHONY: ramp test pytest rtl cosim layout signoff cost corners ramp300 mismatch trim-range blocks crossed power logic-power clean
-=======
-.PHONY: ramp test pytest rtl cosim signoff cost corners ramp300 mismatch cmp-offset-reference blocks crossed power logic-power clean
->>>>>>> cmpoff
+.PHONY: ramp test pytest rtl cosim layout signoff cost corners ramp300 mismatch trim-range cmp-offset-reference blocks crossed power logic-power clean
 
 # CONVERTER ON A RAMP AT TT
 ramp: cosim
@@ -58,16 +54,14 @@ mismatch:
 	signoff sim $(CONFIG) cmp_offset --corner tt --samples 20
 	signoff sim $(CONFIG) vtc_offset --corner tt --samples 20
 
-<<<<<<< HEAD
 # The mismatch rows run at tt; this run shows the trim range where the references move most
 trim-range:
 	signoff sim $(CONFIG) vtc_offset --corner ss_cold --samples 20 -j $(JOBS) --out build/trim_range
-=======
+
 # Offset bench against a bisection on the decisions at reltol=1e-4, about 26 core-minutes a sample
 cmp-offset-reference:
 	signoff sim $(CONFIG) cmp_offset --corner tt --samples 2 -j 2 --out build/cmp_offset_reference
 	$(PYTHON) scripts/cmp_offset_reference.py build/cmp_offset_reference/spec/cmp_offset/tt_sample_*
->>>>>>> cmpoff
 
 blocks:
 	@for bench in vtc_gain vtc_boost tdi srlatch cmp_block bootstrap clkgen dacctl; do \
