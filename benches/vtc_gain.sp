@@ -23,15 +23,16 @@ RFIRE fire0 fire 50
 * VTC, and vtc_mid is read again at trim code 12. Each plate is 1.3 pF behind an NMOS switch that is
 * open while FIRE is high, so VTC kickback acts on floating plates as in the converter. The first two
 * conversions repeat the first step and are not used, because the shared bias node takes two FIRE
-* cycles after power-up to reach its periodic level.
-VX xd vss pwl(0 0 0.2n {-8 * lsbv}
-+ 17.975n {-8 * lsbv} 18.025n {-6 * lsbv}
-+ 22.975n {-6 * lsbv} 23.025n {-1 * lsbv}
+* cycles after power-up to reach its periodic level. The outer pairs sit at 7 and 9 LSB, because the
+* extracted vtc_lo and vtc_hi cross near -8.6 and +9.0 LSB, within 0.1 mV of the edge of a pair at 6 and 8.
+VX xd vss pwl(0 0 0.2n {-9 * lsbv}
++ 17.975n {-9 * lsbv} 18.025n {-7 * lsbv}
++ 22.975n {-7 * lsbv} 23.025n {-1 * lsbv}
 + 27.975n {-1 * lsbv} 28.025n {1 * lsbv}
 + 32.975n {1 * lsbv} 33.025n {1.5 * lsbv}
 + 37.975n {1.5 * lsbv} 38.025n {3.5 * lsbv}
-+ 42.975n {3.5 * lsbv} 43.025n {6 * lsbv}
-+ 47.975n {6 * lsbv} 48.025n {8 * lsbv})
++ 42.975n {3.5 * lsbv} 43.025n {7 * lsbv}
++ 47.975n {7 * lsbv} 48.025n {9 * lsbv})
 BP sp vss v = v(vcm) + v(xd) / 2
 BM sm vss v = v(vcm) - v(xd) / 2
 RSP sp sp1 50

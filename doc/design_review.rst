@@ -61,8 +61,10 @@ each status are in the README's results table and in signoff/pending.
      - Budget at the converter input; cmp_offset moves Vd through the front
        end and reads each comparator's latch at two placed inputs.
      - cmp_offset, 20 samples
-     - open: 139 of 140 reads within 24.2 mV in 20 samples at tt, one
-       misread from saturated latch reads (bench failure notes)
+     - met: 140 reads from -23.6 to +23.6 mV in 20 samples at tt, each
+       comparator placed from its own slope and a pair that cannot give a
+       zero stopping the bench (bench failure notes); within 0.84 mV of a
+       bisection at reltol=1e-4 on samples 1 and 4
    * - R6
      - A comparator with zero input resolves late and the VTCs fire on a
        half-switched DAC.

@@ -39,26 +39,26 @@ XBP and XBM are each drawn as two parallel 2 um devices, and XLP and XLM as two 
 | Cell | Width, um | Height, um | Area, um² |
 |---|---|---|---|
 | vtc_lo, vtc_mid, vtc_hi | 101.65 | 57.95 | 5890.6 |
-| vtc_trim | 51.11 | 7.70 | 393.5 |
+| vtc_trim | 57.63 | 7.70 | 443.8 |
 
 The areas are bounding boxes. The channels take most of the height, and a denser wiring is the obvious next step.
 
-In the run of `signoff run signoff/vtc.toml -j 2 --out build/signoff/vtc` on commit e6434c2, every cell has zero DRC errors in the kit's deck (antenna and density rules not run), and LVS matches for vtc_lo, vtc_mid, vtc_hi and vtc_trim.
+In a run of `signoff run signoff/vtc.toml -j 2 --out build/signoff/vtc` on the trim with its 0.3 um unit and pads, every cell has zero DRC errors in the kit's deck (antenna and density rules not run), and LVS matches for vtc_lo, vtc_mid, vtc_hi and vtc_trim.
 
 ## Extracted gain
 
-The gain row of signoff/vtc.toml is judged on the netlists that signoff extracts from these layouts, with capacitance only. The table gives the least gain of the three VTCs and the crossings from the same run. The schematic column is `signoff sim signoff/vtc.toml vtc_gain --schematic` at tt and ss_cold (build/sim_vtc_sch_tt and build/sim_vtc_sch_ssc) on the same schematics, which no longer hold the wire estimates.
+The gain row of signoff/vtc.toml is judged on the netlists that signoff extracts from these layouts, with capacitance only. The table gives the gains and crossings from `signoff sim signoff/vtc.toml vtc_gain --corner C` on the extracted VTCs with the 0.3 um trim unit, and the least gain of the schematics from the converter configuration.
 
-| Corner | Least, ps/mV | vtc_lo | vtc_mid | vtc_hi | Crossings lo, mid, hi, mV | Schematic, ps/mV | Schematic with wire estimates, ps/mV |
+| Corner | Least, ps/mV | vtc_lo | vtc_mid | vtc_hi | Crossings lo, mid, hi, mV | Trim step, mV | vtc_mid delay, ps |
 |---|---|---|---|---|---|---|---|
-| tt | 5.94 | 7.13 | 5.94 | 6.86 | -36.3, +1.1, +38.6 | 4.53 | 4.82 |
-| ss_cold | 15.28 | 17.71 | 15.28 | 17.43 | -25.9, +1.1, +28.3 | 14.42 | 15.25 |
-| ss_hot | 7.93 | 9.56 | 7.93 | 9.20 | -35.5, +1.3, +38.3 | not run | 6.83 |
-| ff_cold | 4.72 | 5.57 | 4.72 | 5.37 | -36.0, +0.9, +37.9 | not run | 3.83 |
+| tt | 5.45 | 6.50 | 5.45 | 6.44 | -37.0, +1.3, +38.8 | 1.77 | 861 |
+| ss_cold | 14.34 | 16.75 | 14.34 | 16.72 | -26.1, +1.2, +28.2 | 1.23 | 1486 |
+| ss_hot | 7.41 | 8.83 | 7.41 | 8.80 | -36.1, +1.4, +38.1 | 1.65 | 1226 |
+| ff_cold | 4.29 | 5.01 | 4.29 | 4.99 | -36.6, +1.2, +38.3 | 1.81 | 634 |
 
-The extracted columns come from the run named above, and every corner meets the limit of 1.0 ps/mV. The last column is the schematic with the old wire estimates, from the results table of the README. The bench stops when a crossing lies more than one LSB outside its two steps, and vtc_hi at tt sits 0.2 mV inside that edge (+38.8 mV). All crossings lie about 1 mV above the schematic's, so a small shift on SM would give that margin back.
+Every corner meets the limit of 1.0 ps/mV. The schematics give 4.75, 15.05, 6.74 and 3.77 ps/mV at the same corners with the trim change but before the wire estimates were taken out, and a trim step of 2.46 mV at tt.
 
-The extracted VTCs are slower than their schematics (vtc_mid takes 892 ps from FIRE to its edges at tt against 617 ps), and the gain is higher for the same reason, since each node charges for longer. At ss_cold the edges arrive about 1.54 ns after FIRE, inside the 1.75 ns that FIRE stays high. Part of the extra load is the Metal1 area that the extraction counts as junction, which is about 12 um² and 143 um of perimeter on each of SP and SM.
+The extracted VTCs are slower than their schematics (vtc_mid takes 861 ps from FIRE to its edges at tt against about 630 ps), and the gain is higher and the trim step smaller for the same reason, since each node charges for longer. At ss_cold the edges arrive about 1.49 ns after FIRE, inside the 1.75 ns that FIRE stays high. Part of the extra load is the Metal1 area that the extraction counts as junction, which is about 12 um² and 143 um of perimeter on each of SP and SM. The extracted vtc_lo and vtc_hi cross near -8.6 and +9.0 LSB of the bench, so the bench takes their slopes from pairs at 7 and 9 LSB.
 
 ## Planted fault
 
