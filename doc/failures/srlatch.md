@@ -32,7 +32,7 @@ Only the falling interpolator edge races, so the candidate has a 2.5 um PMOS wit
 | ss_hot | 352 | 338.5 | 0.23 | 0.168 | 0 |
 | ff_cold | 112 | 105.5 | 0.163 | 0.180 | 0 |
 
-The interpolation error at ff_cold follows the dummy capacitor. With the smaller latch input, 28, 20, 13, 10 and 7 fF read 0.273, 0.228, 0.180, 0.165 and 0.134 LSB there, but 10 and 7 fF let one latch at ss_cold disagree with its time difference (0.378 and 0.422 LSB, one latch error each). No capacitor kept every corner at or below the design as built, so the candidate is not in the design. On the 16-sample list through the ramp bench (schematic, own trim search) the candidate with 13 fF reads every code within 1 LSB at tt and ss_cold, with 1.36 ns and 0.69 ns of capture margin. It has not been run through the ramp at ss_hot and ff_cold.
+The interpolation error at ff_cold follows the dummy capacitor. With the smaller latch input, 28, 20, 13, 10 and 7 fF read 0.273, 0.228, 0.180, 0.165 and 0.134 LSB there, but 10 and 7 fF let one latch at ss_cold disagree with its time difference (0.378 and 0.422 LSB, one latch error each). No capacitor kept every corner at or below the design as built, so the candidate is not in the design. On the 16-sample list through the ramp bench (schematic, own trim search) the candidate with 13 fF reads every code within 1 LSB at tt, ss_cold, ss_hot and ff_cold, with 1.36, 0.69, 0.74 and 1.67 ns of capture margin.
 
 Even with the candidate the row misses by about 0.5 mW. What remains is switched capacitance with little crowbar (the table above), and the logic estimate is 83% flip-flop internal power of 30 sg13g2_dfrbpq_1 (24 capture, 6 output). C and F are valid only about 1.2 ns around CAP and change every conversion, so no register can be gated. Meeting the row needs fewer nodes switched per conversion, not smaller devices.
 
