@@ -19,20 +19,20 @@ VFIRE fire0 vss pulse(0 {vdd} 6.075n 50p 50p 1.75n 5n)
 RFIRE fire0 fire 50
 
 * RESIDUE ON THE TOP PLATES
-* The residue steps at the start of each track phase, in pairs 2 LSB apart around the crossing of each
-* VTC, and vtc_mid is read again at trim code 12. Each plate is 1.3 pF behind an NMOS switch that is
-* open while FIRE is high, so VTC kickback acts on floating plates as in the converter. The first two
+* The residue steps at the start of each track phase, in pairs around the crossing of each VTC, and
+* vtc_mid is read again at trim code 12. Each plate is 1.3 pF behind an NMOS switch that is open while
+* FIRE is high, so VTC kickback acts on floating plates as in the converter. The first two
 * conversions repeat the first step and are not used, because the shared bias node takes two FIRE
-* cycles after power-up to reach its periodic level. The outer pairs sit at 7 and 9 LSB, because the
-* extracted vtc_lo and vtc_hi cross near -8.6 and +9.0 LSB, within 0.1 mV of the edge of a pair at 6 and 8.
+* cycles after power-up to reach its periodic level. The outer pairs span 6 to 9 LSB, because vtc_lo and
+* vtc_hi cross near 6 LSB at ss_cold and near 9 LSB when extracted at tt, beyond the reach of a 2 LSB pair.
 VX xd vss pwl(0 0 0.2n {-9 * lsbv}
-+ 17.975n {-9 * lsbv} 18.025n {-7 * lsbv}
-+ 22.975n {-7 * lsbv} 23.025n {-1 * lsbv}
++ 17.975n {-9 * lsbv} 18.025n {-6 * lsbv}
++ 22.975n {-6 * lsbv} 23.025n {-1 * lsbv}
 + 27.975n {-1 * lsbv} 28.025n {1 * lsbv}
 + 32.975n {1 * lsbv} 33.025n {1.5 * lsbv}
 + 37.975n {1.5 * lsbv} 38.025n {3.5 * lsbv}
-+ 42.975n {3.5 * lsbv} 43.025n {7 * lsbv}
-+ 47.975n {7 * lsbv} 48.025n {9 * lsbv})
++ 42.975n {3.5 * lsbv} 43.025n {6 * lsbv}
++ 47.975n {6 * lsbv} 48.025n {9 * lsbv})
 BP sp vss v = v(vcm) + v(xd) / 2
 BM sm vss v = v(vcm) - v(xd) / 2
 RSP sp sp1 50
@@ -143,7 +143,7 @@ end
 
 * CROSSINGS AND GAINS
 * Each crossing is interpolated between the two steps of its VTC, and the gain is the slope between
-* them, which stands for the chord from one LSB below the crossing to one LSB above. The fourth pair
+* them, which stands for the chord through the crossing. The fourth pair
 * is vtc_mid at code 12. A crossing more than one LSB outside its pair stops the bench, because the
 * slope would then no longer be taken at the crossing.
 let first = vector(4)

@@ -52,13 +52,13 @@ The gain row of signoff/vtc.toml is judged on the netlists that signoff extracts
 | Corner | Least, ps/mV | vtc_lo | vtc_mid | vtc_hi | Crossings lo, mid, hi, mV | Trim step, mV | vtc_mid delay, ps |
 |---|---|---|---|---|---|---|---|
 | tt | 5.45 | 6.50 | 5.45 | 6.44 | -37.0, +1.3, +38.8 | 1.77 | 861 |
-| ss_cold | 14.34 | 16.75 | 14.34 | 16.72 | -26.1, +1.2, +28.2 | 1.23 | 1486 |
+| ss_cold | 14.33 | 16.78 | 14.33 | 16.74 | -26.2, +1.2, +28.2 | 1.23 | 1486 |
 | ss_hot | 7.41 | 8.83 | 7.41 | 8.80 | -36.1, +1.4, +38.1 | 1.65 | 1226 |
 | ff_cold | 4.29 | 5.01 | 4.29 | 4.99 | -36.6, +1.2, +38.3 | 1.81 | 634 |
 
-Every corner meets the limit of 1.0 ps/mV. The schematics give 4.75, 15.05, 6.74 and 3.77 ps/mV at the same corners with the trim change but before the wire estimates were taken out, and a trim step of 2.46 mV at tt.
+Every corner meets the limit of 1.0 ps/mV. The schematics, without the wire estimates that the drawing replaced, give 4.46, 14.22, 6.38 and 3.53 ps/mV at the same corners and a trim step of 2.56 mV at tt (`signoff sim signoff/fagtwostepadc.toml vtc_gain --corner C`).
 
-The extracted VTCs are slower than their schematics (vtc_mid takes 861 ps from FIRE to its edges at tt against about 630 ps), and the gain is higher and the trim step smaller for the same reason, since each node charges for longer. At ss_cold the edges arrive about 1.49 ns after FIRE, inside the 1.75 ns that FIRE stays high. Part of the extra load is the Metal1 area that the extraction counts as junction, which is about 12 um² and 143 um of perimeter on each of SP and SM. The extracted vtc_lo and vtc_hi cross near -8.6 and +9.0 LSB of the bench, so the bench takes their slopes from pairs at 7 and 9 LSB.
+The extracted VTCs are slower than their schematics (vtc_mid takes 861 ps from FIRE to its edges at tt against about 630 ps), and the gain is higher and the trim step smaller for the same reason, since each node charges for longer. At ss_cold the edges arrive about 1.49 ns after FIRE, inside the 1.75 ns that FIRE stays high. Part of the extra load is the Metal1 area that the extraction counts as junction, which is about 12 um² and 143 um of perimeter on each of SP and SM. The extracted vtc_lo and vtc_hi cross near -8.6 and +9.0 LSB of the bench, so the bench takes their slopes from pairs that span 6 to 9 LSB, which also hold the crossings near 6 LSB at ss_cold.
 
 ## Planted fault
 
