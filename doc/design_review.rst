@@ -35,8 +35,10 @@ each status are in the README's results table and in signoff/pending.
      - Trim figures referred to the converter input, about 6 mV steps over
        -8 to +7 steps, SEARCH adds half a step while the search runs.
      - vtc_offset (untrimmed, trimmed, codes), vtc_gain (trim step)
-     - open: 5.97 mV worst in the first 5 samples at tt on the design as
-       built (5.52 mV in 20 samples before the boost)
+     - open: 4.94 mV worst, 2 of 60 above 4.7 mV, in 20 samples at tt with
+       a 0.3 um trim unit and fixed pads (step about 5 to 6.7 mV at the
+       converter input) and the search at reltol=1e-4; 5.97 mV on the
+       0.42 um unit (VTC and bench failure notes)
    * - R3
      - With INP taken from the P-side plate, vtc_lo's crossing lands at
        +8 LSB.
@@ -105,8 +107,10 @@ each status are in the README's results table and in signoff/pending.
        one device, cost per conversion recorded.
      - ramp prints seconds per conversion; CI wall time and core-minutes
        per bench in the README
-     - open: the CI run takes 80 min and 624 core-minutes; a ramp costs about
-       52 core-minutes and a vtc_offset sample 9 (README)
+     - open: the trim search and the offset reads run on a slice with the
+       VTCs' own latches only, and KLU at the fine setting; a vtc_offset
+       sample still costs about 12 to 13 min under load and a cmp_offset
+       sample about 2 to 3.5, against 5 and 2 (README cost table)
    * - R11
      - The planted fault on vtc_lo's calibration units cannot be built and
        would not move DNL past 0.7 LSB.

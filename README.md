@@ -2,7 +2,7 @@
 
 fagtwostepadc is a 6-bit, 200 MS/s two-step flash ADC channel for the I or Q baseband of a wideband receiver, on IHP SG13G2 with sg13_lv devices at 1.08 to 1.32 V and -40 to 85 C. A bottom-plate sampled C-DAC serves both steps. Seven StrongARM comparators set a 3-bit coarse code, the C-DAC subtracts it, and three reference-embedded, gain-boosted voltage-to-time converters (VTCs) with eight-fold time interpolation resolve the residue into 17 first-arrival latch decisions. A small SystemVerilog encoder turns the 7 + 17 thermometer bits into the output code one CAP cycle later.
 
-The whole converter exists as first-cut transistor schematics with estimated wire loads. The three VTCs and their trim are drawn by `layout/vtc.py` (doc/vtc_layout.md), and the real-number model, the calibration sequencer and the logic flow are not built. Two configurations judge it: `signoff/fagtwostepadc.toml` holds the converter's rows, and `signoff/vtc.toml` the three VTCs alone on their extracted layouts. What is open is listed in `signoff/pending`, which CI prints.
+The whole converter exists as first-cut transistor schematics with estimated wire loads. The three VTCs and their trim are drawn by `layout/vtc.py` (doc/vtc_layout.md), but the converter's benches still simulate their schematics, and the real-number model, the calibration sequencer and the logic flow are not built. Two configurations judge it: `signoff/fagtwostepadc.toml` holds the converter's rows, and `signoff/vtc.toml` the three VTCs alone on their extracted layouts. What is open is listed in `signoff/pending`, which CI prints.
 
 ```
  INP ─┬─ bootstrap x2 ── sampling switches ─┐   ┌───────────────────────────┐
@@ -18,41 +18,41 @@ The whole converter exists as first-cut transistor schematics with estimated wir
 
 ## Results
 
-All figures below are from schematics (transistors with estimated wire loads). The ramp rows come from the benches of a whole `.ci/run` on a fresh clone of commit 6a2bd4e (2026-12-21) that was stopped after its ramps and the first vtc_offset samples, because it shared the machine with a second, stray run for most of its time. The other rows come from single runs of the same design, named in the notes. Limits marked *own* are rows of the project's configuration, not of the specification.
+All converter figures below are from schematics (transistors with estimated wire loads, and the VTCs without the wire estimates that their drawing replaced). The VTC configuration judges vtc_gain on the extracted layouts. The run behind each figure is in the notes under the table. Limits marked *own* are rows of the project's configuration, not of the specification.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| function_typical: missing codes, 128-sample ramp | 0 | 0 | | | | met |
-| ramp_every_corner: worst code error | 1 LSB | 1 | 1 | 1 | 1 | met (schematic) |
-| vtc_gain: least of the three VTCs | >= 1.0 ps/mV | 4.82 | 15.25 | 6.83 | 3.83 | met (a) |
-| comparator_offset: worst of 7 x 20 samples | ±25 mV | 77.8 (b) | | | | open |
-| vtc_offset_trimmed: worst of 3 x 20 samples | ±4.7 mV | 5.97 (c) | | | | open |
-| power, with the logic estimate | <= 2.5 mW | 3.04 (d) | | | | open |
+| function_typical: missing codes, 128-sample ramp | 0 | (f) | | | | see (f) |
+| ramp_every_corner: worst code error | 1 LSB | 0 (f) | 1 (f) | 1 (f) | 0 (f) | see (f) |
+| vtc_gain: least of the three VTCs, schematic | >= 1.0 ps/mV | 4.46 | 14.22 | 6.38 | 3.53 | met (a) |
+| vtc_gain: least of the three VTCs, extracted | >= 1.0 ps/mV | 5.45 | 14.33 | 7.41 | 4.29 | met (a) |
+| comparator_offset: worst of 7 x 20 samples | ±25 mV | -23.6 (b) | | | | met |
+| vtc_offset_trimmed: worst of 3 x 20 samples | ±4.7 mV | 4.94 (c) | | | | open |
+| power, with the logic estimate | <= 2.5 mW | 3.06 (d) | | | | open |
 | model_dnl, model_agreement, logic and flow rows | | | | | | not built |
 | *own* threshold_samples: worst code error | 1 LSB | 1 (e) | | | | met |
 | *own* overrange_codes: error at ±337.5 and ±400 mV | 0 LSB | 0 | 0 | 0 | 0 | met (e) |
-| *own* residue_settling: movement in the 100 ps before FIRE | 0.1 LSB | 0.330 | 0.735 | 1.655 | 0.480 | open |
-| *own* capture_margin: last fine decision to CAP | >= 0 ns | 1.289 | 0.427 | 0.610 | 1.660 | met |
-| *own* dacctl_hold: wrong held decisions | 0 | 0 | 0 | 0 | 0 | met (a) |
-| *own* boost_ratio: gain with the boost over gain without | >= 1.15 | 1.36 | | | 1.30 | met (a) |
+| *own* residue_settling: movement in the 100 ps before FIRE | 0.1 LSB | 0.313 (f) | 0.065 (f) | 0.193 (f) | 0.459 (f) | open |
+| *own* capture_margin: last fine decision to CAP | >= 0 ns | 1.385 (f) | 0.512 (f) | 0.587 (f) | 1.685 (f) | see (f) |
+| *own* dacctl_hold: wrong held decisions | 0 | 0 | 0 | 0 | 0 | met |
+| *own* boost_ratio: gain with the boost over gain without | >= 1.15 | 1.33 | | | 1.28 | met (a) |
 | *own* srlatch_first_arrival: wrong decisions at 1 ps | 0 | 0 | 0 | 0 | 0 | met |
 | *own* srlatch_resolve: 1 ps of skew | 200 ps | 186 | 462 | 352 | 112 | open |
-| *own* tdi_interpolation: worst crossing error | 0.25 LSB | 0.13 | 0.45 | 0.23 | 0.16 | open (a) |
+| *own* tdi_interpolation: worst crossing error | 0.25 LSB | 0.10 | 0.47 | 0.21 | 0.18 | open (a) |
 | *own* tdi_latches: wrong latch decisions | 0 | 0 | 0 | 0 | 0 | met (a) |
 | *own* bootstrap_gate: gate shortfall over 0.18 to 0.52 V | 5 % | 3.78 | 4.20 | 4.25 | 3.44 | met |
-| *own* cmp_decision: 1 mV at the comparator | 600 ps | 404 | 742 | | | open (a) |
+| *own* cmp_decision: 1 mV at the comparator | 600 ps | 404 | 742 | | | open |
 | *own* clkgen_track: track phase | >= 2.0 ns | 2.13 | 1.99 | 2.03 | 2.20 | open |
-| ramp_300msps (stretch), worst code error | 1 LSB | 1 | 44 | 43 | 1 | stretch |
+| ramp_300msps (stretch), worst code error | 1 LSB | (f) | | | | stretch |
 
 Notes on the table:
 
-- (a) `signoff sim` of the block bench at each corner on the design as built (boost, latched dacctl). Blank cells were not run on it.
-- (b) In a 20-sample `signoff sim ... cmp_offset --samples 20` run at tt on this design, 139 of the 140 comparator reads fell within 24.2 mV (means -11.4 mV for comparator 1 and +10.0 mV for comparator 7). Comparator 1 of sample 4 read +77.8 mV from two saturated latch reads, which is a fault of the bench's placement of its second input since the reads end before the comparator reset, not a measured offset.
-- (c) Only the first 5 of the 20 samples of vtc_offset finished in the stopped CI run, and vtc_mid of sample 1 read 5.97 mV after trim (1 of 15 above 4.7 mV). On the previous design the full run read 5.52 mV worst (3 of 60 above 4.7 mV).
-- (d) A power run after the later capture, before the boost and the dacctl repair. By block the supply splits into clkgen 0.54, VTCs 0.51, comparators 0.38, interpolator 0.32, first-arrival latches 0.26, C-DAC halves 0.17 and dacctl 0.16 mW, and the logic estimate adds 0.57 mW.
-- (e) The ramp bench through a corner header without mismatch (tests/cases/threshold_samples.txt at trims 9, 8, 7, tests/cases/overrange.txt at trims 9, 8, 7).
-- The slow corners convert now. Each needed the later capture (R22) and the faster dacctl set gates (R27), and the trim search finds real codes there (6, 8, 10 at ss_cold and 10, 8, 7 at ss_hot).
-- The VTC configuration judges vtc_gain on the extracted layouts of the three VTCs. In `signoff run signoff/vtc.toml` on commit e6434c2 the least gain was 5.94, 15.28, 7.93 and 4.72 ps/mV at tt, ss_cold, ss_hot and ff_cold (doc/vtc_layout.md).
+- (a) `signoff sim` of the block bench at each corner on this design. The extracted vtc_gain comes from `signoff sim signoff/vtc.toml vtc_gain`, and `signoff run signoff/vtc.toml` passes DRC, LVS, extraction and the planted layout fault on the same layouts (doc/vtc_layout.md). Blank cells are corners the row does not judge or that were not run.
+- (b) `signoff sim ... cmp_offset --samples 20` at tt: 140 offsets from -23.61 mV (comparator 1, sample 14) to +23.57 mV (comparator 7, sample 13). Comparator 1 averages -15.4 mV and comparator 7 +10.0 mV, the systematic offsets of the design review's R26. The bench agrees within 0.84 mV with a bisection at `reltol=1e-4` on samples 1 and 4 (`make cmp-offset-reference`).
+- (c) `signoff sim ... vtc_offset --samples 20` at tt: 2 of 60 trimmed offsets beyond 4.7 mV (4.94 mV for vtc_hi of sample 7, -4.78 mV for vtc_lo of sample 20), untrimmed 12.3 mV rms, trim codes 8 to 14 (lo), 7 to 11 (mid) and 4 to 8 (hi).
+- (d) `signoff sim ... power` at tt: VDD 2.49 mW, references -0.01 mW and the logic estimate 0.57 mW. A split by block on the design before the finer trim is in the srlatch failure notes.
+- (e) The ramp bench on tests/cases/threshold_samples.txt and tests/cases/overrange.txt at the tt trim codes 11, 8 and 6.
+- (f) The ramp bench on the 16-sample list with its own search, through a corner header without mismatch, on the finer trim before the VTC wire estimates were taken out (codes 11, 8, 6 at tt, 5, 8, 11 at ss_cold, 10, 9, 7 at ss_hot and 12, 9, 6 at ff_cold). The 128-sample ramps of the CI run are in the cost section below.
 - At crossed corners (doc/crossed_corners.md) every block works, and the only new miss is srlatch_resolve at ff, 85 C and 1.08 V (204 ps).
 
 Offsets are referred to the differential input. A VTC offset at the converter input is about 2.2 times its value at the VTC input, because the C-DAC passes the residue with alpha = 0.46 at tt.
@@ -66,7 +66,7 @@ make          # the whole converter on a 128-sample ramp at tt (about 1 to 1.5 h
 make test     # pytest, the encoder's Icarus bench, and signoff run on every configuration
 ```
 
-`make test` is what `.ci/run` calls after installing the Python packages. It runs every configuration even when one fails, prints the wall and CPU time of each `signoff run`, and ends with the core-minutes of every bench (`make cost` prints them again from the last runs). The longer sweeps are Make targets: `corners`, `ramp300`, `mismatch`, `blocks`, `crossed` (block benches at crossed corners, doc/crossed_corners.md) and `power`.
+`make test` is what `.ci/run` calls after installing the Python packages. It runs every configuration even when one fails, prints the wall and CPU time of each `signoff run`, and ends with the core-minutes of every bench (`make cost` prints them again from the last runs). `make layout` draws the VTCs into build/gds with `$PYTHON_EXE`, which must have the klayout module, and the test and signoff targets draw them first. The longer sweeps are Make targets: `corners`, `ramp300`, `mismatch`, `trim-range` (vtc_offset at ss_cold with mismatch), `cmp-offset-reference` (the comparator offset bench against a bisection), `blocks`, `crossed` (block benches at crossed corners, doc/crossed_corners.md) and `power`.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Every row that fails today stands in `signoff/pending` with its reason, so a run is expected to end in `SIGNOFF OPEN`, as both configurations did in the CI run of 2026-12-21.
 

@@ -42,7 +42,11 @@ With the search and the reads in one transient at `reltol=5e-4`, mismatch sample
 
 The search then stayed at `reltol=5e-4`, and only the trimmed reads ran at `reltol=1e-4`, to save cost.
 
-On the finer trim unit (VTC failure notes) a 20-sample run at tt with that split left vtc_hi of sample 11 at +5.30 mV after trim, with the code at 6 where a step is 6.7 mV. The same sample with the whole transient at `reltol=1e-4` chose codes 11, 10 and 5 instead of 10, 9 and 6, and read -0.0, +0.99 and -2.07 mV after trim. So the solver's error in the search decisions, not the calibration path, left sample 11 a step off. Fix: the search runs at `reltol=1e-4` as well, from the end of the untrimmed reads. A sample costs about a third more.
+On the finer trim unit (VTC failure notes) a 20-sample run at tt with that split left vtc_hi of sample 11 at +5.30 mV after trim, with the code at 6 where a step is 6.7 mV. The same sample with the whole transient at `reltol=1e-4` chose codes 11, 10 and 5 instead of 10, 9 and 6, and read -0.0, +0.99 and -2.07 mV after trim. So the solver's error in the search decisions, not the calibration path, left sample 11 a step off. Fix: the search runs at `reltol=1e-4` as well, from the end of the untrimmed reads. A sample costs about a third more (723 to 809 s with nine to eleven runs on eight cores).
+
+Not met. The 20-sample run at tt with that search read 4.94 mV for vtc_hi of sample 7 (13.1 mV untrimmed, kept at code 7) and -4.78 mV for vtc_lo of sample 20, 2 of 60 beyond 4.7 mV, against 1 of 60 at 5.30 mV with the search at `reltol=5e-4` on the same trim before the VTC wire estimates were taken out. The search through the implant still keeps codes up to about 1.6 mV beyond half a step from the crossing read through the converter input, and a step of vtc_hi is about 6.7 mV there, so half a step leaves little for it. We keep the finer search, so that the row's figure carries the calibration path and not the solver.
+
+In 3 of about 130 trimmed reads the two latch inputs crossed VDD/2 at the same time to the last digit, so the read came out as exactly zero (vtc_mid of samples 9 and 13 in the run at `reltol=5e-4`, vtc_lo of sample 11 at `reltol=1e-4`). The codes put each of them within about 1.5 mV of zero. We have not found why the two crossing times agree exactly.
 
 ## VTC gain bench
 

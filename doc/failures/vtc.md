@@ -78,6 +78,8 @@ Fix: a 0.3 um by 0.7 um unit and two fixed pads of 0.96 um by 0.7 um, one on SP 
 
 Without the pads the gain fell by a fifth, because the trim at code 8 made up about a fifth of the SP and SM capacitance, and the step fell less than the unit.
 
+In the 20-sample vtc_offset run at tt the finer unit left 2 of 60 VTCs beyond 4.7 mV after trim (4.94 and -4.78 mV), against 5.97 mV in the first 5 samples on the 0.42 um unit (bench failure notes). The step at the converter input is about 5 mV for vtc_lo and up to 6.7 mV for vtc_hi, whose SP carries no skew device and so charges faster. The untrimmed spread is 12.3 mV rms over the three VTCs, and vtc_lo needed code 14 in one sample, so a smaller unit would run out of range at the top unless vtc_lo's skew is raised as well.
+
 ## Fine stage late against the timing table (not met)
 
 The timing table (fagtwostepadc architecture, Timing at 200 MS/s) gives the VTC, interpolator and latches 550 ps at tt, with FIRE 1.1 ns after the sampling instant and the fine stage done by 1.7 ns. At tt the last F[i] settles 936 ps after FIRE, that is at 2.04 ns, which is still before CAP.
