@@ -22,8 +22,8 @@ All converter figures below are from schematics (transistors with estimated wire
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| function_typical: missing codes, 128-sample ramp | 0 | (f) | | | | see (f) |
-| ramp_every_corner: worst code error | 1 LSB | 0 (f) | 1 (f) | 1 (f) | 0 (f) | see (f) |
+| function_typical: missing codes, 128-sample ramp | 0 | 0 (f) | | | | met |
+| ramp_every_corner: worst code error | 1 LSB | 1 (f) | 1 (f) | 1 (f) | 1 (f) | met (schematic) |
 | vtc_gain: least of the three VTCs, schematic | >= 1.0 ps/mV | 4.46 | 14.22 | 6.38 | 3.53 | met (a) |
 | vtc_gain: least of the three VTCs, extracted | >= 1.0 ps/mV | 5.45 | 14.33 | 7.41 | 4.29 | met (a) |
 | comparator_offset: worst of 7 x 20 samples | ±25 mV | -23.6 (b) | | | | met |
@@ -32,8 +32,8 @@ All converter figures below are from schematics (transistors with estimated wire
 | model_dnl, model_agreement, logic and flow rows | | | | | | not built |
 | *own* threshold_samples: worst code error | 1 LSB | 1 (e) | | | | met |
 | *own* overrange_codes: error at ±337.5 and ±400 mV | 0 LSB | 0 | 0 | 0 | 0 | met (e) |
-| *own* residue_settling: movement in the 100 ps before FIRE | 0.1 LSB | 0.313 (f) | 0.065 (f) | 0.193 (f) | 0.459 (f) | open |
-| *own* capture_margin: last fine decision to CAP | >= 0 ns | 1.385 (f) | 0.512 (f) | 0.587 (f) | 1.685 (f) | see (f) |
+| *own* residue_settling: movement in the 100 ps before FIRE | 0.1 LSB | 0.318 (f) | 0.305 (f) | 1.126 (f) | 0.480 (f) | open |
+| *own* capture_margin: last fine decision to CAP | >= 0 ns | 1.301 (f) | 0.438 (f) | 0.626 (f) | 1.683 (f) | met |
 | *own* dacctl_hold: wrong held decisions | 0 | 0 | 0 | 0 | 0 | met |
 | *own* boost_ratio: gain with the boost over gain without | >= 1.15 | 1.33 | | | 1.28 | met (a) |
 | *own* srlatch_first_arrival: wrong decisions at 1 ps | 0 | 0 | 0 | 0 | 0 | met |
@@ -43,7 +43,7 @@ All converter figures below are from schematics (transistors with estimated wire
 | *own* bootstrap_gate: gate shortfall over 0.18 to 0.52 V | 5 % | 3.78 | 4.20 | 4.25 | 3.44 | met |
 | *own* cmp_decision: 1 mV at the comparator | 600 ps | 404 | 742 | | | open |
 | *own* clkgen_track: track phase | >= 2.0 ns | 2.13 | 1.99 | 2.03 | 2.20 | open |
-| ramp_300msps (stretch), worst code error | 1 LSB | (f) | | | | stretch |
+| ramp_300msps (stretch), worst code error | 1 LSB | 1 (f) | 45 (f) | 45 (f) | 1 (f) | stretch |
 
 Notes on the table:
 
@@ -52,7 +52,7 @@ Notes on the table:
 - (c) `signoff sim ... vtc_offset --samples 20` at tt: 2 of 60 trimmed offsets beyond 4.7 mV (4.94 mV for vtc_hi of sample 7, -4.78 mV for vtc_lo of sample 20), untrimmed 12.3 mV rms, trim codes 8 to 14 (lo), 7 to 11 (mid) and 4 to 8 (hi).
 - (d) `signoff sim ... power` at tt: VDD 2.49 mW, references -0.01 mW and the logic estimate 0.57 mW. A split by block on the design before the finer trim is in the srlatch failure notes.
 - (e) The ramp bench on tests/cases/threshold_samples.txt and tests/cases/overrange.txt at the tt trim codes 11, 8 and 6.
-- (f) The ramp bench on the 16-sample list with its own search, through a corner header without mismatch, on the finer trim before the VTC wire estimates were taken out (codes 11, 8, 6 at tt, 5, 8, 11 at ss_cold, 10, 9, 7 at ss_hot and 12, 9, 6 at ff_cold). The 128-sample ramps of the CI run are in the cost section below.
+- (f) The 128-sample ramp benches of the CI run on a fresh clone of commit 3501c98 (2026-12-21), each with its own search: codes 11, 8, 6 at tt, 5, 8, 11 at ss_cold, 10, 8, 7 at ss_hot and 11, 8, 6 at ff_cold, alpha 0.460, 0.479, 0.482 and 0.427. ss_hot misses one code (code edges within 1 LSB). At 300 MS/s the slow corners' searches find no codes and their fine stage is late, as before.
 - At crossed corners (doc/crossed_corners.md) every block works, and the only new miss is srlatch_resolve at ff, 85 C and 1.08 V (204 ps).
 
 Offsets are referred to the differential input. A VTC offset at the converter input is about 2.2 times its value at the VTC input, because the C-DAC passes the residue with alpha = 0.46 at tt.
@@ -107,25 +107,24 @@ Each design failure met so far has a short note in `doc/failures/`. The design r
 
 ## Simulation cost
 
-The table is from the CI run of 2026-12-21 on the design before the later capture, which took 4,824 s (80 min) on eight cores, and its two `signoff run`s used 615 and 3.4 core-minutes of CPU (user and system time). It gives each bench's share, from `scripts/cost.py` (the time from each run's start to its log, one ngspice thread per run, with eight runs sharing the machine).
+The table is from the CI run on a fresh clone of commit 3501c98 (2026-12-21, eight cores, empty HOME). It took 6,070 s (101 min) of wall time, and its two `signoff run`s used 755 and 8.6 core-minutes of CPU (user and system time). The per-bench share comes from `scripts/cost.py`, the time from each run's start to its log with one ngspice thread per run and up to eight runs sharing the machine.
 
 | Bench | Runs | Core-minutes | Longest run, min |
 |---|---|---|---|
-| ramp (search and 129 conversions) | 4 | 208.0 | 58.6 |
-| vtc_offset | 20 | 181.9 | 9.7 |
-| ramp300 | 4 | 170.7 | 50.8 |
-| cmp_offset | 20 | 29.6 | 1.7 |
-| tdi | 4 | 12.9 | 3.6 |
-| thresholds | 1 | 6.1 | 6.1 |
-| vtc_gain, converter configuration | 4 | 5.3 | 1.5 |
-| power | 1 | 4.4 | 4.4 |
-| clkgen, cmp_block, bootstrap, srlatch | 16 | 1.7 | 0.3 |
-| vtc_gain, VTC configuration | 4 | 3.4 | 0.9 |
-| all | | 624.1 | |
+| vtc_offset | 20 | 239.1 | 13.2 |
+| ramp (search and 129 conversions) | 4 | 217.1 | 63.0 |
+| ramp300 | 4 | 183.7 | 60.4 |
+| cmp_offset | 20 | 42.2 | 5.5 |
+| power | 1 | 20.6 | 20.6 |
+| tdi | 4 | 19.7 | 5.2 |
+| overrange | 4 | 16.1 | 5.0 |
+| thresholds | 1 | 8.7 | 8.7 |
+| vtc_gain, VTC configuration (extracted) | 4 | 7.7 | 2.1 |
+| vtc_gain, converter configuration | 4 | 4.4 | 1.4 |
+| dacctl, clkgen, vtc_boost, cmp_block, bootstrap, srlatch | 22 | 7.7 | 1.0 |
+| all | | 767.0 | |
 
-A conversion of the whole converter cost 19 to 24 s under that load at `reltol=5e-4` (the ramp bench prints it), and the trim search 3.4 to 5.9 min. The search and every offset read share one transient with a single power-up, the offset bench reads each trimmed crossing once at `reltol=1e-4`, and the comparator bench needs 16 conversions of the front end (doc/failures/benches.md). A vtc_offset sample still costs 7.4 to 9.7 min against a target of 5, because its 21 conversions include the 12 of the search.
-
-The design as built costs more. On the 16-sample list a conversion took 23 to 31 s with about eight runs sharing the machine and the search 4.4 to 6.8 min, so a ramp bench takes about an hour, and the boost, dacctl and over-range benches are new (about 1 core-minute a run for the first two, 3 for the last). No whole CI run on this design has finished yet, so its wall time and core-minutes are not measured yet. The estimate from these figures is 95 to 105 min on eight cores, above the 90 minute target.
+Both figures miss the targets of 90 min and 650 core-minutes. A conversion of the whole converter cost 19 to 27 s under that load and a trim search 4.1 to 5.8 min. The search and the offset reads run on a slice that keeps only the VTCs' own latches (about 17% less per conversion), and KLU is used at the fine setting. A vtc_offset sample still costs 12 to 13 min against 5, because its 21 conversions are the floor of the method and its search runs at `reltol=1e-4` so that the trimmed figure carries the calibration path rather than the solver (bench failure notes). A cmp_offset sample costs about 2 min at light load and 5.5 min at most here. The power bench ran twice because its loose setting stopped on a time step too small.
 
 ## Layout of the repository
 
