@@ -58,14 +58,23 @@ def drive(timing):
     for n in range(1, len(fixed) + 1):
         level = fixed[n] if n < len(fixed) else 0.0
         points += [(edge(n), points[-1][1]), (edge(n) + 100e-12, level)]
-    lines = ["VFIXED FIXED 0 PWL(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in points) + ")"]
-    terms = ["v(FIXED)"]
-    for j, n in enumerate(SECOND, start=1):
+    windows = []
+    for n in SECOND:
         window = [(0.0, 0), (edge(n), 0), (edge(n) + 100e-12, 1)]
         if n + 1 < COUNT:
             window += [(edge(n + 1), 1), (edge(n + 1) + 100e-12, 0)]
+        windows.append(window)
+    return gated_inputs(points, windows, converter.THRESHOLDS)
+
+
+def gated_inputs(points, windows, levels):
+    """INP and INM through 50 ohm per pin from a fixed PWL difference plus, for each
+    comparator, a DC level that a PWL window of 0 and 1 gates on."""
+    lines = ["VFIXED FIXED 0 PWL(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in points) + ")"]
+    terms = ["v(FIXED)"]
+    for j, (window, level) in enumerate(zip(windows, levels), start=1):
         lines += [f"VW{j} W{j} 0 PWL(" + " ".join(f"{t:.6e} {v}" for t, v in window) + ")",
-                  f"VL{j} L{j} 0 {converter.THRESHOLDS[j - 1]:.6f}"]
+                  f"VL{j} L{j} 0 {level:.6f}"]
         terms.append(f"v(W{j})*v(L{j})")
     difference = " + ".join(terms)
     for pin, sign in (("INP", "+"), ("INM", "-")):

@@ -274,9 +274,9 @@ def run(setting, name, text, minutes=30):
     """Write and run one deck in the bench folder; returns its log and run seconds.
 
     A deck at COARSE_OPTIONS that stops on a convergence failure is run once more at
-    RERUN_OPTIONS, the fine setting without KLU. At the loose setting five of twenty mismatch samples of the front end
-    stopped with a time step too small at the VRT node, and the same samples run
-    through at the tighter one."""
+    RERUN_OPTIONS, the fine setting without KLU. At the loose setting five of twenty
+    mismatch samples of the front end stopped with a time step too small at the VRT
+    node, and the same samples run through at the tighter one."""
     deck = setting.folder / f"{name}.sp"
     deck.write_text(text)
     start = time.time()

@@ -5,6 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
+import cmp_offset  # noqa: E402
 import converter  # noqa: E402
 from fagtwostepadc import ngspice  # noqa: E402
 
@@ -37,20 +38,15 @@ def drive(timing, centers, rounds):
     points = [(0.0, fixed[0])]
     for n in range(1, count(rounds)):
         points += [(edge(n), points[-1][1]), (edge(n) + 100e-12, fixed[n])]
-    lines = ["VFIXED FIXED 0 PWL(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in points) + ")"]
-    terms = ["v(FIXED)"]
-    for j, (threshold, center) in enumerate(zip(converter.THRESHOLDS, centers), start=1):
+    windows = []
+    for j in range(1, 8):
         window = [(0.0, 0)]
         for r in range(rounds):
             n = conversion(r, j)
             window += [(edge(n), 0), (edge(n) + 100e-12, 1), (edge(n + 1), 1), (edge(n + 1) + 100e-12, 0)]
-        lines += [f"VW{j} W{j} 0 PWL(" + " ".join(f"{t:.6e} {v}" for t, v in window) + ")",
-                  f"VL{j} L{j} 0 {threshold + center:.6f}"]
-        terms.append(f"v(W{j})*v(L{j})")
-    difference = " + ".join(terms)
-    for pin, sign in (("INP", "+"), ("INM", "-")):
-        lines += [f"B{pin} {pin}S 0 V = {converter.VCM_INPUT} {sign} 0.5*({difference})", f"R{pin} {pin}S {pin} 50"]
-    return lines
+        windows.append(window)
+    levels = [threshold + center for threshold, center in zip(converter.THRESHOLDS, centers)]
+    return cmp_offset.gated_inputs(points, windows, levels)
 
 
 def bisection(setting, timing, centers, span, rounds):
