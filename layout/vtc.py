@@ -34,6 +34,9 @@ UNITS = {
 }
 SKEW = {"vtc_lo": "SP", "vtc_mid": None, "vtc_hi": "SM"}
 PORTS = "VDD VSS INP INM FIRE IBIAS SEARCH T3 T2 T1 T0 OUTP OUTM".split()
+# Inner nets that benches probe. Under a layout fault only labelled nets keep their names, and
+# the boost bench holds the boost tail off through RELEASE.
+PROBED = ["RELEASE"]
 TRIM_PORTS = "VDD VSS SP SM SEARCH T3 T2 T1 T0".split()
 PAIRS = [("SP", "SM"), ("AP", "AM"), ("OUTP", "OUTM")]
 
@@ -333,7 +336,7 @@ def draw_vtc(layout, name, trim, trim_points):
     tracks, ends = vtc.wire(CHANNELS_VTC, origins, risers)
     labelled = set()
     for channel, net in ends:
-        if net in PORTS and net not in labelled:
+        if net in PORTS + PROBED and net not in labelled:
             vtc.label(net, ends[(channel, net)][0], ends[(channel, net)][2])
             labelled.add(net)
 
