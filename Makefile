@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 OUTS := $(addprefix build/signoff/,$(basename $(notdir $(CONFIGS))))
 SHELL := /bin/bash
 
-.PHONY: ramp test pytest rtl cosim layout signoff cost corners ramp300 mismatch trim-range cmp-offset-reference blocks crossed power logic-power clean
+.PHONY: ramp test pytest rtl cosim layout signoff cost corners ramp300 crossed-ramp mismatch trim-range cmp-offset-reference blocks crossed power logic-power clean
 
 # CONVERTER ON A RAMP AT TT
 ramp: cosim
@@ -49,6 +49,16 @@ corners: cosim
 
 ramp300: cosim
 	@for corner in $(CORNERS); do signoff sim $(CONFIG) ramp300 --corner $$corner || exit 1; done
+
+# The ramp with its own search at the crossings of supply and temperature that neither the locked
+# corners nor the ramp_ff_hot row run, with each corner's passives (doc/crossed_corners.md)
+crossed-ramp: cosim layout
+	@pids=""; \
+	for case in "tt --at vdd=1.08,1.32 -j 4" "ss_cold --at vdd=1.32 -j 2" "ff_cold --at vdd=1.08 -j 2"; do \
+	  set -- $$case; corner=$$1; shift; \
+	  signoff sim $(CONFIG) ramp_hot --corner $$corner --at temp=-40,85 "$$@" --out build/crossed_ramp/$$corner & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
 
 mismatch:
 	signoff sim $(CONFIG) cmp_offset --corner tt --samples 20

@@ -24,7 +24,7 @@ RFIRE fire0 fire 50
 * FIRE is high, so VTC kickback acts on floating plates as in the converter. The first two
 * conversions repeat the first step and are not used, because the shared bias node takes two FIRE
 * cycles after power-up to reach its periodic level. The outer pairs span 6 to 9 LSB, because vtc_lo and
-* vtc_hi cross near 6 LSB at ss_cold and near 9 LSB when extracted at tt, beyond the reach of a 2 LSB pair.
+* vtc_hi cross from near 6 LSB (ss_cold) to near 8 LSB (ss_hot), beyond the reach of a 2 LSB pair.
 VX xd vss pwl(0 0 0.2n {-9 * lsbv}
 + 17.975n {-9 * lsbv} 18.025n {-6 * lsbv}
 + 22.975n {-6 * lsbv} 23.025n {-1 * lsbv}

@@ -17,9 +17,9 @@ XD2 SP VDD TAIL TAIL sg13_lv_pmos w=16u l=0.13u ng=4    $ idle unit, drain load 
 XBIAS IBIAS IBIAS VDD VDD sg13_lv_pmos w=2u l=0.3u      $ 7 uA reference leg
 XCS TAILS IBIAS VDD VDD sg13_lv_pmos w=44u l=0.3u ng=8  $ 22:1 mirror, 154 uA tail
 XSW TAIL FIREB TAILS VDD sg13_lv_pmos w=20u l=0.13u ng=4 $ 28 mV drop at 154 uA
-* The tail idles near the input level and must rise about 0.4 V at FIRE. The cap on TAILS is recharged
-* to VDD while idle and lifts the tail in 70 ps instead of 130 ps, which brings the output 130 ps earlier.
-XRES TAILS VSS cap_cmim w=9u l=9u                       $ 125 fF reservoir
+* TAILS has no reservoir cap. Charged to VDD while idle, a cap there drives a burst through the
+* input pair at FIRE that grows with VDD and temperature, and it moved the outer crossings out of
+* the trim range at 1.32 V and 85 C.
 
 * FIRE AND RESET
 XFN FIREB FIRE VSS VSS sg13_lv_nmos w=2u l=0.13u        $ drives the tail switch and both resets
@@ -65,8 +65,9 @@ XOMN OUTM AM VSS VSS sg13_lv_nmos w=1u l=0.13u
 * TRIM
 XTRIM VDD VSS SP SM SEARCH T3 T2 T1 T0 vtc_trim
 * The unit ratio alone puts the crossing well beyond +8 LSB, from the current density and from
-* kickback of the other VTCs through the shared top plates. A fixed cap of 5.6 trim units on
-* SM pulls it back to +8 LSB, and it scales with the gain over corners like the trim step.
-XSKEW SM VDD SM VSS sg13_lv_nmos w=1.68u l=0.7u ng=4
+* kickback of the other VTCs through the shared top plates. A fixed cap of 6.6 trim units on
+* SM pulls it back to +8 LSB, and it scales with the gain over corners like the trim step. It is
+* one unit more than vtc_lo's, because the extracted vtc_hi crossed a step further out.
+XSKEW SM VDD SM VSS sg13_lv_nmos w=1.98u l=0.7u ng=4
 
 .ends

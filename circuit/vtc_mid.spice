@@ -17,9 +17,9 @@ XD2 SM VDD TAIL TAIL sg13_lv_pmos w=16u l=0.13u ng=4    $ idle unit, drain load 
 XBIAS IBIAS IBIAS VDD VDD sg13_lv_pmos w=2u l=0.3u      $ 7 uA reference leg
 XCS TAILS IBIAS VDD VDD sg13_lv_pmos w=44u l=0.3u ng=8  $ 22:1 mirror, 154 uA tail
 XSW TAIL FIREB TAILS VDD sg13_lv_pmos w=20u l=0.13u ng=4 $ 28 mV drop at 154 uA
-* The tail idles near the input level and must rise about 0.4 V at FIRE. The cap on TAILS is recharged
-* to VDD while idle and lifts the tail in 70 ps instead of 130 ps, which brings the output 130 ps earlier.
-XRES TAILS VSS cap_cmim w=9u l=9u                       $ 125 fF reservoir
+* TAILS has no reservoir cap. Charged to VDD while idle, a cap there drives a burst through the
+* input pair at FIRE that grows with VDD and temperature, and it moved the outer crossings out of
+* the trim range at 1.32 V and 85 C.
 
 * FIRE AND RESET
 XFN FIREB FIRE VSS VSS sg13_lv_nmos w=2u l=0.13u        $ drives the tail switch and both resets

@@ -4,7 +4,8 @@ Design review
 The design review of the plan, held before design work, gave findings R1 to
 R13, and a second reading of the plan added four cases (R14 to R17). Findings
 R18 to R21 were met while the circuits were built, R22 to R26 come from a
-review of the first transistor cut, and R27 was met while repairing it. Each row names the test or
+review of the first transistor cut, R27 was met while repairing it, and R29 comes
+from the review of the drawn VTCs. Each row names the test or
 run that checks it. A status of *open* means the run exists and does not pass
 yet, and *pending* means the part it needs is not built. The figures behind
 each status are in the README's results table and in signoff/pending.
@@ -258,3 +259,10 @@ each status are in the README's results table and in signoff/pending.
        ss_hot
      - fixed: alpha 0.48 at ss_cold and ss_hot on the 128-sample ramp;
        residue_settling still open (0.33 to 1.66 LSB)
+   * - R29
+     - The outer VTC crossings move out with supply and temperature. At ff,
+       1.32 V and 85 C the trims saturate and the ramp reads 2 LSB.
+     - serious
+     - No tail reservoir, and one more skew unit on vtc_hi.
+     - ramp_ff_hot, make crossed-ramp
+     - fixed: 1 LSB

@@ -19,8 +19,7 @@ WELL_GAP = 2.0
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
-    "Metal2.pin": (10, 2), "Metal2.text": (10, 25), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
-    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "Metal2.pin": (10, 2), "Metal2.text": (10, 25), "Via2": (29, 0), "Metal3": (30, 0),
     "NWell": (31, 0), "nBuLay": (32, 0),
 }
 
@@ -32,7 +31,7 @@ UNITS = {
     "vtc_mid": [M, P, P, ("SP", "VDD"), ("SM", "VDD"), M, M, P],
     "vtc_hi": [P, M, ("SP", "VDD"), P, P, ("SP", "VDD"), M, P],
 }
-SKEW = {"vtc_lo": "SP", "vtc_mid": None, "vtc_hi": "SM"}
+SKEW = {"vtc_lo": ("SP", 1.68), "vtc_mid": None, "vtc_hi": ("SM", 1.98)}   # node and width
 PORTS = "VDD VSS INP INM FIRE IBIAS SEARCH T3 T2 T1 T0 OUTP OUTM".split()
 # Inner nets that benches probe. Under a layout fault only labelled nets keep their names, and
 # the boost bench holds the boost tail off through RELEASE.
@@ -124,14 +123,6 @@ class Cell:
         self.square(f"Via{level}", x, y, 0.19)
         self.square(f"Metal{level}", x, y, pad)
         self.square(f"Metal{level + 1}", x, y, pad)
-
-    def stack(self, x, y, top, bottom=2):
-        for level in range(bottom, 5):
-            self.via(level, x, y, pad=0.4)
-        if top == "TopMetal1":
-            self.square("Metal5", x, y, 1.0)
-            self.square("TopVia1", x, y, 0.42)
-            self.square("TopMetal1", x, y, 1.64)
 
     # MOS DEVICE
     # Strips alternate source and drain from the left. Row a holds PMOS with strips down and the gate
@@ -328,33 +319,19 @@ def draw_vtc(layout, name, trim, trim_points):
     for w, drain, gate, source in NMOS:
         vtc.mos("nmos", "b", w, 0.13, 1, drain, gate, source)
     if SKEW[name]:
-        vtc.mos("nmos", "b", 1.68, 0.7, 4, SKEW[name], "VDD", SKEW[name])
+        node, width = SKEW[name]
+        vtc.mos("nmos", "b", width, 0.7, 4, node, "VDD", node)
     vtc.tap("b", "VSS")
 
     # WIRING
     origins = {"a_gate": 6.8, "a_sd": -1.0, "b_sd": y_sd, "b_gate": y_trim - 8.6}
-    tracks, ends = vtc.wire(CHANNELS_VTC, origins, risers)
+    _, ends = vtc.wire(CHANNELS_VTC, origins, risers)
     labelled = set()
     for channel, net in ends:
         if net in PORTS + PROBED and net not in labelled:
             vtc.label(net, ends[(channel, net)][0], ends[(channel, net)][2])
             labelled.add(net)
 
-    # RESERVOIR
-    # Top plate out to the left onto TAILS, bottom plate down to VSS through a stack under it
-    y_tails = tracks[("a_sd", "TAILS")]
-    y_vss = tracks[("b_sd", "VSS")]
-    x_stack = max(end[1] for end in ends.values()) + 1.0
-    x_plate = x_stack + 1.5
-    vtc.pcell("cmim", x_plate + 0.6, y_tails - 4.5, w="9u", l="9u")
-    vtc.stack(x_stack, y_tails, "TopMetal1")
-    vtc.box("TopMetal1", x_stack, y_tails - 0.82, x_plate + 1.0, y_tails + 0.82)
-    vtc.via(2, x_plate + 2.0, y_vss, pad=0.4)
-    vtc.box("Metal3", x_plate + 1.85, y_vss, x_plate + 2.15, y_tails - 3.5)
-    vtc.stack(x_plate + 2.0, y_tails - 3.5, "Metal5", bottom=3)
-    for key, x in ((("a_sd", "TAILS"), x_stack), (("b_sd", "VSS"), x_plate + 2.0)):
-        y = ends[key][2]
-        vtc.box("Metal2", ends[key][1] - 0.3, y - TRACK / 2, x + 0.3, y + TRACK / 2)
     return vtc
 
 

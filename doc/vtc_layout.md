@@ -11,10 +11,9 @@ The picture shows vtc_mid. It is rendered by `$PYTHON_EXE layout/vtc.py --png do
 The cell has two device rows with a wiring channel on each side of each row.
 
 - The PMOS row holds, from the left, the input unit array in its own well at TAIL, the boost pair and lineariser diodes in a well at SB, and the supply well with the tail and boost mirrors, the tail switch, the FIRE inverter, the release gate and the output stages.
-- The NMOS row holds the trim under the unit array, then the FIRE inverter, the resets, the output and release devices and, in vtc_lo and vtc_hi, the skew device.
-- The 9 um by 9 um reservoir cap_cmim sits at the right. Its top plate leaves on TopMetal1 and drops onto TAILS through a via stack, and its bottom plate goes down to VSS under the cap.
+- The NMOS row holds the trim under the unit array, then the FIRE inverter, the resets, the output and release devices and, in vtc_lo and vtc_hi, the skew device (1.68 um on SP of vtc_lo and 1.98 um on SM of vtc_hi, both 0.7 um long in four fingers).
 
-Each terminal drops a stub to its own net's track in the channel next to it, and the tracks are Metal2. A net that is used in more than one channel joins them with a Metal3 riser near its terminals. SP and SM rise side by side in the gap between the unit array and the boost well. In every channel SP and SM have TAIL or an empty track between them and empty tracks outside, and both tracks span the same length. AP and AM have FIRE or FIREB between them, and OUTP and OUTM have RELEASE. The output and release devices mirror about the FIRE devices, so both nodes of each pair see the same neighbours.
+Each terminal drops a stub to its own net's track in the channel next to it, and the tracks are Metal2. The ports and RELEASE are labelled on their Metal2 tracks in the top cell, RELEASE because the boost bench holds the boost tail off through it. A net that is used in more than one channel joins them with a Metal3 riser near its terminals. SP and SM rise side by side in the gap between the unit array and the boost well. In every channel SP and SM have TAIL or an empty track between them and empty tracks outside, and both tracks span the same length. AP and AM have FIRE or FIREB between them, and OUTP and OUTM have RELEASE. The output and release devices mirror about the FIRE devices, so both nodes of each pair see the same neighbours.
 
 SP and SM leave every strip and gate bar on Metal3 instead of a Metal1 stub. The extraction hands a net's Metal1 area to one of its transistors as junction area (doc/failures/layout.md), and this keeps that area small and equal on both nodes.
 
@@ -38,27 +37,27 @@ XBP and XBM are each drawn as two parallel 2 um devices, and XLP and XLM as two 
 
 | Cell | Width, um | Height, um | Area, um² |
 |---|---|---|---|
-| vtc_lo, vtc_mid, vtc_hi | 101.65 | 57.95 | 5890.6 |
+| vtc_lo, vtc_mid, vtc_hi | 89.50 | 57.95 | 5186.5 |
 | vtc_trim | 57.63 | 7.70 | 443.8 |
 
 The areas are bounding boxes. The channels take most of the height, and a denser wiring is the obvious next step.
 
-In a run of `signoff run signoff/vtc.toml -j 2 --out build/signoff/vtc` on the trim with its 0.3 um unit and pads, every cell has zero DRC errors in the kit's deck (antenna and density rules not run), and LVS matches for vtc_lo, vtc_mid, vtc_hi and vtc_trim.
+In a run of `signoff run signoff/vtc.toml -j 2` on the drawing without the tail reservoir, every cell has zero DRC errors in the kit's deck (antenna and density rules not run), and LVS matches for vtc_lo, vtc_mid, vtc_hi and vtc_trim.
 
 ## Extracted gain
 
-The gain row of signoff/vtc.toml is judged on the netlists that signoff extracts from these layouts, with capacitance only. The table gives the gains and crossings from `signoff sim signoff/vtc.toml vtc_gain --corner C` on the extracted VTCs with the 0.3 um trim unit, and the least gain of the schematics from the converter configuration.
+The gain row of signoff/vtc.toml is judged on the netlists that signoff extracts from these layouts, with capacitance only. The table gives the gains and crossings of that run's vtc_gain bench (`signoff sim signoff/vtc.toml vtc_gain --corner C` gives the same), without mismatch.
 
 | Corner | Least, ps/mV | vtc_lo | vtc_mid | vtc_hi | Crossings lo, mid, hi, mV | Trim step, mV | vtc_mid delay, ps |
 |---|---|---|---|---|---|---|---|
-| tt | 5.45 | 6.50 | 5.45 | 6.44 | -37.0, +1.3, +38.8 | 1.77 | 861 |
-| ss_cold | 14.33 | 16.78 | 14.33 | 16.74 | -26.2, +1.2, +28.2 | 1.23 | 1486 |
-| ss_hot | 7.41 | 8.83 | 7.41 | 8.80 | -36.1, +1.4, +38.1 | 1.65 | 1226 |
-| ff_cold | 4.29 | 5.01 | 4.29 | 4.99 | -36.6, +1.2, +38.3 | 1.81 | 634 |
+| tt | 5.96 | 6.91 | 5.96 | 7.06 | -33.3, +1.4, +32.9 | 1.81 | 994 |
+| ss_cold | 13.51 | 15.33 | 13.51 | 15.81 | -25.8, +1.5, +26.7 | 1.29 | 1529 |
+| ss_hot | 7.34 | 8.67 | 7.34 | 8.79 | -34.7, +1.6, +34.9 | 1.72 | 1306 |
+| ff_cold | 5.31 | 6.00 | 5.31 | 6.21 | -30.6, +1.1, +30.0 | 1.78 | 790 |
 
-Every corner meets the limit of 1.0 ps/mV. The schematics, without the wire estimates that the drawing replaced, give 4.46, 14.22, 6.38 and 3.53 ps/mV at the same corners and a trim step of 2.56 mV at tt (`signoff sim signoff/fagtwostepadc.toml vtc_gain --corner C`).
+Every corner meets the limit of 1.0 ps/mV. The crossings are read on ideal floating plates at code 8, and the bench's outer pairs span 6 to 9 LSB of its 4.31 mV step, so that they also hold the crossings near 6 LSB at ss_cold.
 
-The extracted VTCs are slower than their schematics (vtc_mid takes 861 ps from FIRE to its edges at tt against about 630 ps), and the gain is higher and the trim step smaller for the same reason, since each node charges for longer. At ss_cold the edges arrive about 1.49 ns after FIRE, inside the 1.75 ns that FIRE stays high. Part of the extra load is the Metal1 area that the extraction counts as junction, which is about 12 um² and 143 um of perimeter on each of SP and SM. The extracted vtc_lo and vtc_hi cross near -8.6 and +9.0 LSB of the bench, so the bench takes their slopes from pairs that span 6 to 9 LSB, which also hold the crossings near 6 LSB at ss_cold.
+The extracted VTCs are slower than their schematics (vtc_mid takes 994 ps from FIRE to its edges at tt against about 630 ps on the schematic with the reservoir), and the gain is higher and the trim step smaller for the same reason, since each node charges for longer. Part of the extra load is the Metal1 area that the extraction counts as junction, which is about 11 um² and 130 um of perimeter on each of SP and SM (layout failure notes). At ss_cold the edges arrive about 1.53 ns after FIRE, inside the 1.75 ns that FIRE stays high.
 
 ## Planted fault
 
@@ -66,7 +65,4 @@ tests/faults/vtc_input_unit_swapped.patch draws the first input unit of vtc_mid 
 
 ## Converter configuration
 
-The converter's benches can simulate the drawn VTCs when signoff/fagtwostepadc.toml gives vtc_lo, vtc_mid, vtc_hi and vtc_trim a `[[cell]]` entry with their layout (`layout = "build/gds/vtc_mid.gds"` and so on). With those entries, `signoff sim signoff/fagtwostepadc.toml vtc_gain --corner tt` gave the same figures as the VTC configuration (5.94 to 7.13 ps/mV), and `signoff sim signoff/fagtwostepadc.toml vtc_boost --corner tt` gave a boost ratio of 1.30 to 1.36 (gain 5.89 to 7.19 ps/mV with the boost, 4.53 to 5.30 ps/mV with its tail held off), both on the extracted VTCs.
-
-The entries are not in the configuration yet. The converter's planted fault boost_pair_crossed patches the schematic of vtc_mid, and once the VTCs are drawn that patch no longer reaches the simulated netlist. In `signoff run signoff/fagtwostepadc.toml --only faults` with the entries, the boost ratio under the fault stayed at 1.20 to 1.22 at tt and 1.17 to 1.23 at ff_cold, above the limit of 1.15, so the row did not catch it. That run was stopped when it went on to the ramp bench. The vtc_boost bench also holds the boost tail off through RELEASE, an inner net that is not labelled in the top cell and loses its name when LVS fails. The fault must be redrawn as a layout fault, and RELEASE labelled, before the entries go in.
-
+signoff/fagtwostepadc.toml gives vtc_lo, vtc_mid, vtc_hi and vtc_trim a `[[cell]]` entry with their layouts, so every converter bench that holds them simulates the same extracted netlists. The planted fault boost_pair_crossed cross-wires the boost pair of vtc_mid in the schematic and in this script alike, so LVS still matches and the extracted netlist carries the fault into the boost bench.

@@ -60,6 +60,21 @@ A reservoir on the tail larger than about 150 fF drove most of the ramp charge t
 
 Fix: 125 fF, enough to lift the tail to its operating point, with a 140 uA mirror carrying the ramp.
 
+## Reservoir moved the outer crossings out at 1.32 V and 85 C
+
+With the converter on the drawn VTCs, the trim search at fast transistors, 1.32 V and 85 C ended at codes 15 and 0 for vtc_lo and vtc_hi, and the 128-sample ramp there read 2 LSB of error with codes 0 and 7 missing. Without mismatch, vtc_offset read vtc_lo's untrimmed crossing 46.6 mV outside its nominal place at that crossing, against 0.5 mV at ss_cold and 16.7 mV at tt. Over the twelve crossings of supply and temperature with tt, ss and ff transistors the searched code of vtc_lo spread from 5 to beyond 15, and the high supply alone moved it by up to 18 mV.
+
+The cause was the 125 fF reservoir on TAILS. It was charged to VDD while idle and dumped (VDD - V(TAIL)) x 125 fF into the tail at FIRE, which drove the input pair into strong inversion at the start of the ramp, where the 2:4 and 4:2 ratios give a larger offset. That charge grows with VDD and with temperature, as the PMOS threshold and V(TAIL) fall. At ss_cold the tail sits near VDD and the reservoir gave almost nothing (vtc_mid 43 ps slower and the crossings within 0.3 mV with a 14 fF reservoir).
+
+| TAILS reservoir | ff, 1.32 V, 85 C: vtc_lo and vtc_hi untrimmed | codes lo, mid, hi there | codes at tt |
+|---|---|---|---|
+| 125 fF (9 um) | -46.6 and +48.8 mV | 15, 8, 0 | 12, 7, 3 |
+| about 40 fF (5 um) | -27.7 and +28.1 mV | 14, 8, 3 | not run |
+| about 14 fF (3 um) | -23.5 and +23.2 mV | 13, 8, 4 | 10, 8, 7 |
+| none | -20.8 and +20.3 mV | 13, 8, 4 | 9, 8, 7 |
+
+Fix: no reservoir, and one more skew unit on SM of vtc_hi (6.6 units), which brought its tt code from 7 to 8. The figures are from `signoff sim signoff/fagtwostepadc.toml vtc_offset --samples 0` on the extracted VTCs, and the codes after the fix at every crossing are in the crossed corners note. Without the reservoir the tail rises only with the mirror current, and vtc_mid takes about 120 ps longer at tt (vtc_gain, 14 fF reservoir against 125 fF), where the capture margin is over 1 ns.
+
 ## Trim step too small
 
 The first trim unit (0.35 um by 0.3 um channel, about 1.1 fF) gave 1.2 mV per step at the VTC input against about 2.8 mV. The unit was then made 0.42 um by 0.7 um, for 2.9 mV. Because code 8 holds eight units on each node, the larger unit also raised the node capacitance, which added gain and delay.
