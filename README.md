@@ -2,7 +2,7 @@
 
 fagtwostepadc is a 6-bit, 200 MS/s two-step flash ADC channel for the I or Q baseband of a wideband receiver, on IHP SG13G2 with sg13_lv devices at 1.08 to 1.32 V and -40 to 85 C. A bottom-plate sampled C-DAC serves both steps. Seven StrongARM comparators set a 3-bit coarse code, the C-DAC subtracts it, and three reference-embedded, gain-boosted voltage-to-time converters (VTCs) with eight-fold time interpolation resolve the residue into 17 first-arrival latch decisions. A small SystemVerilog encoder turns the 7 + 17 thermometer bits into the output code one CAP cycle later.
 
-The whole converter exists as first-cut transistor schematics with estimated wire loads. The three VTCs and their trim are drawn by `layout/vtc.py` (doc/vtc_layout.md), but the converter's benches still simulate their schematics, and the real-number model, the calibration sequencer and the logic flow are not built. Two configurations judge it: `signoff/fagtwostepadc.toml` holds the converter's rows, and `signoff/vtc.toml` the three VTCs alone on their extracted layouts. What is open is listed in `signoff/pending`, which CI prints.
+The whole converter exists as transistor schematics with estimated wire loads, except the three VTCs and their trim, which are drawn by `layout/vtc.py` (doc/vtc_layout.md) and simulated in every converter bench from their extracted layouts. The real-number model, the calibration sequencer and the logic flow are not built. Two configurations judge the design: `signoff/fagtwostepadc.toml` holds the converter's rows, and `signoff/vtc.toml` the three VTCs alone. What is open is listed in `signoff/pending`, which CI prints.
 
 ```
  INP ─┬─ bootstrap x2 ── sampling switches ─┐   ┌───────────────────────────┐
@@ -18,42 +18,43 @@ The whole converter exists as first-cut transistor schematics with estimated wir
 
 ## Results
 
-All converter figures below are from schematics (transistors with estimated wire loads, and the VTCs without the wire estimates that their drawing replaced). The VTC configuration judges vtc_gain on the extracted layouts. The run behind each figure is in the notes under the table. Limits marked *own* are rows of the project's configuration, not of the specification.
+Every converter figure below comes from the whole converter with the VTCs and their trim extracted from their layouts (capacitance only) and every other block a schematic with estimated wire loads, without mismatch unless a row has samples. The run behind each figure is in the notes under the table. Limits marked *own* are rows of the project's configuration, not of the specification.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | function_typical: missing codes, 128-sample ramp | 0 | 0 (f) | | | | met |
-| ramp_every_corner: worst code error | 1 LSB | 1 (f) | 1 (f) | 1 (f) | 1 (f) | met (schematic) |
-| vtc_gain: least of the three VTCs, schematic | >= 1.0 ps/mV | 4.46 | 14.22 | 6.38 | 3.53 | met (a) |
-| vtc_gain: least of the three VTCs, extracted | >= 1.0 ps/mV | 5.45 | 14.33 | 7.41 | 4.29 | met (a) |
+| ramp_every_corner: worst code error | 1 LSB | 1 (f) | 1 (f) | 1 (f) | 1 (f) | met |
+| vtc_gain: least of the three VTCs, extracted | >= 1.0 ps/mV | 5.96 | 13.51 | 7.34 | 5.31 | met (a) |
 | comparator_offset: worst of 7 x 20 samples | ±25 mV | -23.6 (b) | | | | met |
-| vtc_offset_trimmed: worst of 3 x 20 samples | ±4.7 mV | 4.94 (c) | | | | open |
-| power, with the logic estimate | <= 2.5 mW | 3.06 (d) | | | | open |
+| vtc_offset_trimmed: worst of 3 x 20 samples | ±4.7 mV | -3.27 (c) | | | | met |
+| power, with the logic estimate | <= 2.5 mW | 3.20 (d) | | | | open |
 | model_dnl, model_agreement, logic and flow rows | | | | | | not built |
+| *own* ramp_ff_hot: worst code error at ff, 1.32 V, 85 C | 1 LSB | | | | 1 (g) | met |
 | *own* threshold_samples: worst code error | 1 LSB | 1 (e) | | | | met |
 | *own* overrange_codes: error at ±337.5 and ±400 mV | 0 LSB | 0 | 0 | 0 | 0 | met (e) |
-| *own* residue_settling: movement in the 100 ps before FIRE | 0.1 LSB | 0.318 (f) | 0.305 (f) | 1.126 (f) | 0.480 (f) | open |
-| *own* capture_margin: last fine decision to CAP | >= 0 ns | 1.301 (f) | 0.438 (f) | 0.626 (f) | 1.683 (f) | met |
+| *own* residue_settling: movement in the 100 ps before FIRE | 0.1 LSB | 0.071 (f) | 0.131 (f) | 0.184 (f) | 0.259 (f) | open |
+| *own* capture_margin: last fine decision to CAP | >= 0 ns | 0.854 (f) | -0.169 (f) | 0.158 (f) | 1.262 (f) | open |
 | *own* dacctl_hold: wrong held decisions | 0 | 0 | 0 | 0 | 0 | met |
-| *own* boost_ratio: gain with the boost over gain without | >= 1.15 | 1.33 | | | 1.28 | met (a) |
+| *own* boost_ratio: gain with the boost over gain without | >= 1.15 | 1.33 | | | 1.33 | met (a) |
 | *own* srlatch_first_arrival: wrong decisions at 1 ps | 0 | 0 | 0 | 0 | 0 | met |
 | *own* srlatch_resolve: 1 ps of skew | 200 ps | 186 | 462 | 352 | 112 | open |
-| *own* tdi_interpolation: worst crossing error | 0.25 LSB | 0.10 | 0.47 | 0.21 | 0.18 | open (a) |
-| *own* tdi_latches: wrong latch decisions | 0 | 0 | 0 | 0 | 0 | met (a) |
+| *own* tdi_interpolation: worst crossing error | 0.25 LSB | 0.21 | 0.77 | 0.31 | 0.33 | open (a) |
+| *own* tdi_latches: wrong latch decisions | 0 | 0 | 72 | 0 | 0 | open (a) |
 | *own* bootstrap_gate: gate shortfall over 0.18 to 0.52 V | 5 % | 3.78 | 4.20 | 4.25 | 3.44 | met |
 | *own* cmp_decision: 1 mV at the comparator | 600 ps | 404 | 742 | | | open |
 | *own* clkgen_track: track phase | >= 2.0 ns | 2.13 | 1.99 | 2.03 | 2.20 | open |
-| ramp_300msps (stretch), worst code error | 1 LSB | 1 (f) | 45 (f) | 45 (f) | 1 (f) | stretch |
+| ramp_300msps (stretch), worst code error | 1 LSB | 0 (f) | 49 (f) | 56 (f) | 1 (f) | stretch |
 
 Notes on the table:
 
-- (a) `signoff sim` of the block bench at each corner on this design. The extracted vtc_gain comes from `signoff sim signoff/vtc.toml vtc_gain`, and `signoff run signoff/vtc.toml` passes DRC, LVS, extraction and the planted layout fault on the same layouts (doc/vtc_layout.md). Blank cells are corners the row does not judge or that were not run.
-- (b) `signoff sim ... cmp_offset --samples 20` at tt: 140 offsets from -23.61 mV (comparator 1, sample 14) to +23.57 mV (comparator 7, sample 13). Comparator 1 averages -15.4 mV and comparator 7 +10.0 mV, the systematic offsets of the design review's R26. The bench agrees within 0.84 mV with a bisection at `reltol=1e-4` on samples 1 and 4 (`make cmp-offset-reference`).
-- (c) `signoff sim ... vtc_offset --samples 20` at tt: 2 of 60 trimmed offsets beyond 4.7 mV (4.94 mV for vtc_hi of sample 7, -4.78 mV for vtc_lo of sample 20), untrimmed 12.3 mV rms, trim codes 8 to 14 (lo), 7 to 11 (mid) and 4 to 8 (hi).
-- (d) `signoff sim ... power` at tt: VDD 2.49 mW, references -0.01 mW and the logic estimate 0.57 mW. A split by block on the design before the finer trim is in the srlatch failure notes.
-- (e) The ramp bench on tests/cases/threshold_samples.txt and tests/cases/overrange.txt at the tt trim codes 11, 8 and 6.
-- (f) The 128-sample ramp benches of the CI run on a fresh clone of commit 3501c98 (2026-12-21), each with its own search: codes 11, 8, 6 at tt, 5, 8, 11 at ss_cold, 10, 8, 7 at ss_hot and 11, 8, 6 at ff_cold, alpha 0.460, 0.479, 0.482 and 0.427. ss_hot misses one code (code edges within 1 LSB). At 300 MS/s the slow corners' searches find no codes and their fine stage is late, as before.
-- At crossed corners (doc/crossed_corners.md) every block works, and the only new miss is srlatch_resolve at ff, 85 C and 1.08 V (204 ps).
+- All figures without a letter, and those marked (a), are from the CI run of 2026-12-22 on a fresh clone of commit b446ab2 (`make test`). The srlatch, cmp_block, bootstrap, clkgen and dacctl benches hold no VTC. The extracted vtc_gain is the same in both configurations, and `signoff run signoff/vtc.toml` passes DRC, LVS, extraction and the planted layout fault on the same layouts (doc/vtc_layout.md). Blank cells are corners the row does not judge.
+- (b) cmp_offset with 20 samples at tt in the same run: 140 offsets from -23.61 to +23.57 mV. The bench holds no VTC. Comparators 1 and 7 carry the systematic offsets of the design review's R26, and the bench agrees within 0.84 mV with a bisection at `reltol=1e-4` on samples 1 and 4 (`make cmp-offset-reference`, run before the VTCs were extracted into the converter).
+- (c) vtc_offset with 20 samples at tt in the same run: 60 trimmed offsets from -3.27 to +2.77 mV, untrimmed sigma 6.6 mV, trim codes 7 to 13 (lo), 5 to 12 (mid) and 4 to 11 (hi). On four draws outside CI's seeds (`--samples 2 --seed 7` and `--seed 11`) the trimmed offsets stayed within -2.38 and +3.23 mV. The same row read 4.94 mV on the VTC schematics with the tail reservoir, and the extracted VTCs without it have a smaller trim step at the converter input.
+- (d) power at tt in the same run: VDD 2.638 mW, references -0.005 mW (returned) and the logic estimate 0.569 mW. A split by block on the schematics is in the srlatch failure notes.
+- (e) The ramp bench on tests/cases/threshold_samples.txt and tests/cases/overrange.txt at the tt trim codes 9, 7 and 8.
+- (f) The 128-sample ramps of the same run, each with its own search: codes 9, 7, 8 at tt, 3, 6, 11 at ss_cold, 9, 7, 7 at ss_hot and 9, 8, 8 at ff_cold, alpha 0.459, 0.477, 0.479 and 0.427. At ss_cold the lagging output of vtc_hi comes 0.14 to 0.30 ns before CAP, and first-arrival latches near a crossing decide up to 0.17 ns after it, with 4 bits undecided at CAP, while every code stays within 1 LSB (design review R31). At 300 MS/s the slow corners' searches find no codes and their fine stage is late, as before.
+- (g) The ramp_hot bench, the same ramp with its own search at fast transistors and passives, 1.32 V and 85 C: codes 13, 8 and 5, capture margin 1.287 ns. The ramp at the eight other crossings of supply and temperature (`make crossed-ramp`) also reads every code within 1 LSB, with codes 5 to 12 for vtc_lo and 5 to 11 for vtc_hi (doc/crossed_corners.md).
+- The block benches at crossed corners (doc/crossed_corners.md) ran on the schematics before the tail reservoir was removed. There every block worked, and the only new miss was srlatch_resolve at ff, 85 C and 1.08 V (204 ps).
 
 Offsets are referred to the differential input. A VTC offset at the converter input is about 2.2 times its value at the VTC input, because the C-DAC passes the residue with alpha = 0.46 at tt.
 
@@ -62,13 +63,13 @@ Offsets are referred to the differential input. A VTC offset at the converter in
 The tools come with the machine: ngspice 45, Icarus Verilog, Yosys, OpenSTA, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The Python side needs NumPy and pytest (Matplotlib only for the datasheet plots).
 
 ```
-make          # the whole converter on a 128-sample ramp at tt (about 1 to 1.5 hours)
+make          # the whole converter on a 128-sample ramp at tt (about half an hour)
 make test     # pytest, the encoder's Icarus bench, and signoff run on every configuration
 ```
 
-`make test` is what `.ci/run` calls after installing the Python packages. It runs every configuration even when one fails, prints the wall and CPU time of each `signoff run`, and ends with the core-minutes of every bench (`make cost` prints them again from the last runs). `make layout` draws the VTCs into build/gds with `$PYTHON_EXE`, which must have the klayout module, and the test and signoff targets draw them first. The longer sweeps are Make targets: `corners`, `ramp300`, `mismatch`, `trim-range` (vtc_offset at ss_cold with mismatch), `cmp-offset-reference` (the comparator offset bench against a bisection), `blocks`, `crossed` (block benches at crossed corners, doc/crossed_corners.md) and `power`.
+`make test` is what `.ci/run` calls after installing the Python packages. It runs every configuration even when one fails, prints the wall and CPU time of each `signoff run`, and ends with the core-minutes of every bench (`make cost` prints them again from the last runs). `make layout` draws the VTCs into build/gds with `$PYTHON_EXE`, which must have the klayout module, and the test and signoff targets draw them first. The longer sweeps are Make targets: `corners`, `ramp300`, `mismatch`, `trim-range` (vtc_offset at ss_cold with mismatch), `cmp-offset-reference` (the comparator offset bench against a bisection), `blocks`, `crossed` (block benches at crossed corners, doc/crossed_corners.md), `crossed-ramp` (the ramp at the eight crossings of supply and temperature outside the locked corners and the ramp_ff_hot row, about 45 minutes on eight cores) and `power`.
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Every row that fails today stands in `signoff/pending` with its reason, so a run is expected to end in `SIGNOFF OPEN`, as both configurations did in the CI run of 2026-12-21.
+Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Every row that fails today stands in `signoff/pending` with its reason, so the converter's run is expected to end in `SIGNOFF OPEN`, as it did in the CI run of 2026-12-22.
 
 ## Interface
 
@@ -87,7 +88,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Every row t
 | F[0:16] | output | fine thermometer, valid at the rising CAP |
 | CAP | output | capture clock for the logic, 0.86 ns (ff_cold) to 1.59 ns (ss_cold) after the rising CLK edge |
 
-C and F are stable from 0.5 ns before to 0.7 ns after the rising CAP at every corner (16-sample list through the ramp bench, schematic). The coarse decisions are held in a latch in each dacctl, and the first-arrival latches hold F until the VTC outputs return after FIRE ends. The logic must capture them inside that window.
+The coarse decisions are held in a latch in each dacctl, and the first-arrival latches hold F until the VTC outputs return after FIRE ends. With the VTC schematics, C and F were stable from 0.5 ns before to 0.7 ns after the rising CAP at every corner (16-sample list through the ramp bench). With the drawn VTCs, which the converter now simulates, F settles later at the slow corners, so that window does not hold at ss_cold and ss_hot. On the 128-sample ramps of the CI run the last fine decision came 0.854 ns before CAP at tt, 1.262 ns at ff_cold and only 0.158 ns at ss_hot, and at ss_cold latches near a crossing decided up to 0.169 ns after CAP. The time for which C and F hold after CAP has not been measured on the drawn VTCs.
 
 ## Design notes
 
@@ -101,30 +102,33 @@ The fine stage runs on the VTC edges alone, so it is given the CLK rising edge a
 
 dacctl holds both segment decisions while the deadline DL is high, so the comparators reset at the deadline, ahead of the join, and their input channels leave the joined top plates. Its set gates are transistor gates with 3 um NMOS that drive the unit switch lines through inv_4. The kit's nand3_1 and a22oi_1 took 0.4 to 0.7 ns to switch those lines at ss_cold, so the segments switched after the join (doc/failures/cdac.md).
 
-Each VTC has a PMOS cross-coupled boost pair on its own mirrored tail, which is switched off as soon as either output trips, so the lagging edge always arrives. It gives 1.30 to 1.45 times the gain at tt and ff_cold, less than the twofold aimed at (doc/failures/vtc.md).
+Each VTC has a PMOS cross-coupled boost pair on its own mirrored tail, which is switched off as soon as either output trips, so the lagging edge always arrives. It gives 1.33 to 1.41 times the gain at tt and ff_cold on the extracted VTCs, less than the twofold aimed at (doc/failures/vtc.md).
+
+The VTC tail has no reservoir capacitor. Charged to VDD between conversions, one sped up the start of the ramp but moved the embedded references of vtc_lo and vtc_hi out with supply and temperature, beyond the trim range at 1.32 V and 85 C. Without it the trim search lands between codes 3 and 13 at every crossing of supply and temperature, and the search must be repeated when either changes (doc/crossed_corners.md).
 
 Each design failure met so far has a short note in `doc/failures/`. The design review table is `doc/design_review.rst`.
 
 ## Simulation cost
 
-The table is from the CI run on a fresh clone of commit 3501c98 (2026-12-21, eight cores, empty HOME). It took 6,070 s (101 min) of wall time, and its two `signoff run`s used 755 and 8.6 core-minutes of CPU (user and system time). The per-bench share comes from `scripts/cost.py`, the time from each run's start to its log with one ngspice thread per run and up to eight runs sharing the machine.
+The table is from the CI run on a fresh clone of commit b446ab2 (2026-12-22, eight cores, empty HOME). It took 4,608 s (77 min) of wall time, and its two `signoff run`s used 439 and 3.1 core-minutes of CPU (user and system time). The per-bench share comes from `scripts/cost.py`, the time from each run's start to its log with one ngspice thread per run and up to eight runs sharing the machine.
 
 | Bench | Runs | Core-minutes | Longest run, min |
 |---|---|---|---|
-| vtc_offset | 20 | 239.1 | 13.2 |
-| ramp (search and 129 conversions) | 4 | 217.1 | 63.0 |
-| ramp300 | 4 | 183.7 | 60.4 |
-| cmp_offset | 20 | 42.2 | 5.5 |
-| power | 1 | 20.6 | 20.6 |
-| tdi | 4 | 19.7 | 5.2 |
-| overrange | 4 | 16.1 | 5.0 |
-| thresholds | 1 | 8.7 | 8.7 |
-| vtc_gain, VTC configuration (extracted) | 4 | 7.7 | 2.1 |
-| vtc_gain, converter configuration | 4 | 4.4 | 1.4 |
-| dacctl, clkgen, vtc_boost, cmp_block, bootstrap, srlatch | 22 | 7.7 | 1.0 |
-| all | | 767.0 | |
+| vtc_offset | 20 | 134.3 | 7.1 |
+| ramp (search and 129 conversions) | 4 | 118.9 | 36.8 |
+| ramp300 | 4 | 93.0 | 27.9 |
+| ramp_hot (ff, 1.32 V, 85 C) | 1 | 33.0 | 33.0 |
+| cmp_offset | 20 | 20.7 | 2.7 |
+| power | 1 | 10.9 | 10.9 |
+| tdi | 4 | 10.3 | 2.8 |
+| overrange | 4 | 7.7 | 2.3 |
+| thresholds | 1 | 4.3 | 4.3 |
+| vtc_gain, VTC configuration | 4 | 2.7 | 0.7 |
+| vtc_gain, converter configuration | 4 | 2.5 | 0.7 |
+| dacctl, vtc_boost, clkgen, cmp_block, bootstrap, srlatch | 22 | 3.1 | 0.5 |
+| all | | 441.5 | |
 
-Both figures miss the targets of 90 min and 650 core-minutes. A conversion of the whole converter cost 19 to 27 s under that load and a trim search 4.1 to 5.8 min. The search and the offset reads run on a slice that keeps only the VTCs' own latches (about 17% less per conversion), and KLU is used at the fine setting. A vtc_offset sample still costs 12 to 13 min against 5, because its 21 conversions are the floor of the method and its search runs at `reltol=1e-4` so that the trimmed figure carries the calibration path rather than the solver (bench failure notes). A cmp_offset sample costs about 2 min at light load and 5.5 min at most here. The power bench ran twice because its loose setting stopped on a time step too small.
+The wall time meets the target of 90 min and the core-minutes that of 650. This machine ran a conversion of the whole converter in 10 to 16 s under that load, against 19 to 27 s on the machine of the previous record, so a slower host of the same kind would take longer. signoff starts the runs in the order of the rows, the locked rows first, so the ramp_hot run of the project's own row ramp_ff_hot started 42 min into the run and ended it alone, about 30 min later. The search and the offset reads run on a slice that keeps only the VTCs' own latches, and KLU is used at the fine setting. A vtc_offset sample cost about 7 min, because its 21 conversions are the floor of the method and its search runs at `reltol=1e-4` so that the trimmed figure carries the calibration path rather than the solver (bench failure notes).
 
 ## Layout of the repository
 
