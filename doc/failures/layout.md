@@ -31,3 +31,7 @@ After the wiring was made symmetric, vtc_mid still crossed at -2.2 mV at tt (+0.
 The cause is in the extraction. The kit's Magic extraction style lists no resistance class for n or p diffusion (those lines are commented out), and each net's first-metal area and perimeter ends up as the source or drain area of one of its transistors. In the trim alone, SM's node carries 7.86 um² and 100.3 um of Metal1, exactly the `as` and `ps` that its first load device receives, while its drawn n diffusion is about 3 um². In a whole VTC, SP and SM each carried 21 to 27 um² and 260 to 320 um, simulated as n+ junction, and SM had 5.6 um² more than SP. With those areas set to 0.2 um² in a trial deck at ss_cold, the edges came 1.37 to 1.60 ns after FIRE.
 
 Fix: SP and SM leave every strip and gate bar through a via stack and run to their tracks on Metal3, so only the PCell strips stay on Metal1. Their junction areas fell to 12 um² and 143 um, equal on both nodes to within 1%. Before this fix, a 5 um by 10 um plate on SP over first metal on a substrate tap (4.9 fF) had brought vtc_mid to -0.2 mV at tt. With equal junction areas it pushed the crossings up instead, so it was removed. The remaining extra area is still not real diffusion, and it stays in the figures of the extracted runs.
+
+## Fine stage late at ss_cold on the drawn VTCs (not fixed)
+
+With the converter on the extracted VTCs, the 128-sample ramp at ss_cold (CI run of 2026-12-22) still reads every code within 1 LSB, but its capture margin is -0.169 ns with 4 bits undecided at CAP. The lagging output of vtc_hi (HIP) rises only 0.14 to 0.30 ns before CAP, and a first-arrival latch whose inputs are a few picoseconds apart then needs up to 460 ps to decide. In the tdi bench, whose FIRE lasts 1.75 ns against about 2.3 ns in the converter at ss_cold, the late lagging edges give 72 wrong latch decisions (43 with the tail reservoir, 0 on the schematics). The cause is the slower extracted SP and SM nodes (vtc_mid takes 1.53 ns from FIRE at ss_cold against about 1.1 ns on the schematic), part of it the Metal1 area that the extraction counts as junction. A capture tap 7% later did not help: the margin fell to -0.285 ns and the residue moved by 3.4 LSB before FIRE on the same ramp. Both rows stand in signoff/pending, with design review R31.
