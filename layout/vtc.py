@@ -234,7 +234,7 @@ class Cell:
             y = tracks[(channel, net)]
             self.box("Metal2", min(xs) - 0.3, y - TRACK / 2, max(xs) + 0.3, y + TRACK / 2)
             ends[(channel, net)] = (min(xs) - 0.3, max(xs) + 0.3, y)
-        return tracks, ends
+        return ends
 
     def label(self, net, x, y):
         self.box("Metal2.pin", x, y - TRACK / 2, x + 0.3, y + TRACK / 2)
@@ -259,7 +259,7 @@ def draw_trim(layout):
     trim.tap("b", "VSS", "b_gate")
     ports = {net: trim.x["b"] + 0.6 * index for index, net in enumerate(TRIM_PORTS)}
     extra = [("b_sd" if net in ("SP", "SM") else "b_gate", net, x) for net, x in ports.items()]
-    tracks, ends = trim.wire(CHANNELS_TRIM, {"b_sd": 1.2, "b_gate": -2.0}, {}, extra)
+    ends = trim.wire(CHANNELS_TRIM, {"b_sd": 1.2, "b_gate": -2.0}, {}, extra)
     points = {}
     for channel, net, x in extra:
         trim.label(net, ends[(channel, net)][0], ends[(channel, net)][2])
@@ -325,7 +325,7 @@ def draw_vtc(layout, name, trim, trim_points):
 
     # WIRING
     origins = {"a_gate": 6.8, "a_sd": -1.0, "b_sd": y_sd, "b_gate": y_trim - 8.6}
-    _, ends = vtc.wire(CHANNELS_VTC, origins, risers)
+    ends = vtc.wire(CHANNELS_VTC, origins, risers)
     labelled = set()
     for channel, net in ends:
         if net in PORTS + PROBED and net not in labelled:
