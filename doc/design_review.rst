@@ -75,8 +75,9 @@ each status are in the README's results table and in signoff/pending.
      - dacctl latches the decision and forces an undecided segment down at a
        clock generator deadline; C[j] comes from dacctl.
      - tests/cases/threshold_samples.txt through the ramp bench
-       (thresholds bench)
-     - met at tt: every threshold sample within 1 LSB
+       (thresholds bench); trip bench at ss_cold
+     - open: met at tt; at ss_cold a decision at the deadline leaves
+       its segment half switched at FIRE, 7 LSB (cdac failure notes)
    * - R7
      - At ff_cold with low VTC gain, 1.5 ps of interpolator mismatch is
        0.18 LSB and the model's DNL fails.

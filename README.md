@@ -31,6 +31,7 @@ Every converter figure below comes from the whole converter with the VTCs and th
 | model_dnl, model_agreement, logic and flow rows | | | | | | not built |
 | *own* ramp_ff_hot: worst code error at ff, 1.32 V, 85 C | 1 LSB | | | | 1 (g) | met |
 | *own* threshold_samples: worst code error | 1 LSB | 1 (e) | | | | met |
+| *own* trip_codes: held inputs across comparator 5's trip point | 1 LSB | | 7 (h) | | | open |
 | *own* overrange_codes: error at ±337.5 and ±400 mV | 0 LSB | 0 | 0 | 0 | 0 | met (e) |
 | *own* residue_settling: movement in the 100 ps before FIRE | 0.1 LSB | 0.071 (f) | 0.131 (f) | 0.184 (f) | 0.259 (f) | open |
 | *own* capture_margin: last fine decision to CAP | >= 0 ns | 0.854 (f) | -0.169 (f) | 0.158 (f) | 1.262 (f) | open |
@@ -52,8 +53,9 @@ Notes on the table:
 - (c) vtc_offset with 20 samples at tt in the same run: 60 trimmed offsets from -3.27 to +2.77 mV, untrimmed sigma 6.6 mV, trim codes 7 to 13 (lo), 5 to 12 (mid) and 4 to 11 (hi). On four draws outside CI's seeds (`--samples 2 --seed 7` and `--seed 11`) the trimmed offsets stayed within -2.38 and +3.23 mV. The same row read 4.94 mV on the VTC schematics with the tail reservoir, and the extracted VTCs without it have a smaller trim step at the converter input.
 - (d) power at tt in the same run: VDD 2.638 mW, references -0.005 mW (returned) and the logic estimate 0.569 mW. A split by block on the schematics is in the srlatch failure notes.
 - (e) The ramp bench on tests/cases/threshold_samples.txt and tests/cases/overrange.txt at the tt trim codes 9, 7 and 8.
-- (f) The 128-sample ramps of the same run, each with its own search: codes 9, 7, 8 at tt, 3, 6, 11 at ss_cold, 9, 7, 7 at ss_hot and 9, 8, 8 at ff_cold, alpha 0.459, 0.477, 0.479 and 0.427. At ss_cold the lagging output of vtc_hi comes 0.14 to 0.30 ns before CAP, and first-arrival latches near a crossing decide up to 0.17 ns after it, with 4 bits undecided at CAP, while every code stays within 1 LSB (design review R31). At 300 MS/s the slow corners' searches find no codes and their fine stage is late, as before.
+- (f) The 128-sample ramps of the same run, each with its own search: codes 9, 7, 8 at tt, 3, 6, 11 at ss_cold, 9, 7, 7 at ss_hot and 9, 8, 8 at ff_cold, alpha 0.459, 0.477, 0.479 and 0.427. At ss_cold the lagging output of vtc_hi comes 0.14 to 0.30 ns before CAP, and first-arrival latches near a crossing decide up to 0.17 ns after it, with 4 bits undecided at CAP, while every code stays within 1 LSB (design review R31). At 300 MS/s the slow corners' searches find no codes and their fine stage is late, as before. At ss_cold an input within about 20 uV of a comparator's trip point reads up to 7 LSB off (h), so the ramp row holds for these 128 samples, not for every placement of them.
 - (g) The ramp_hot bench, the same ramp with its own search at fast transistors and passives, 1.32 V and 85 C: codes 13, 8 and 5, capture margin 1.287 ns. The ramp at the eight other crossings of supply and temperature (`make crossed-ramp`) also reads every code within 1 LSB, with codes 5 to 12 for vtc_lo and 5 to 11 for vtc_hi (doc/crossed_corners.md).
+- (h) The trip bench at ss_cold (`signoff sim signoff/fagtwostepadc.toml trip --corner ss_cold`, trim codes 3, 6 and 11) on this design, run in a copy of the tree before the CI run: 53 conversions in five passes down to 2 uV, comparator 5's trip point at +81.194 mV, and +81.1875 and +81.1934 mV read 34 and 33 for 40. A decision at the dacctl deadline leaves the segment half switched at FIRE (cdac failure notes, design review R6).
 - The block benches at crossed corners (doc/crossed_corners.md) ran on the schematics before the tail reservoir was removed. There every block worked, and the only new miss was srlatch_resolve at ff, 85 C and 1.08 V (204 ps).
 
 Offsets are referred to the differential input. A VTC offset at the converter input is about 2.2 times its value at the VTC input, because the C-DAC passes the residue with alpha = 0.46 at tt.
@@ -100,7 +102,7 @@ The unit bottom-plate switches are sized for equal impedance at VRT, VCM and VRB
 
 The fine stage runs on the VTC edges alone, so it is given the CLK rising edge and part of the track phase. CAP comes from an RC tap 0.86 to 1.59 ns after the rising CLK edge, FIRE is held until CAP, and each dacctl keeps its coarse decision in a latch until the next sampling edge (doc/failures/timing.md).
 
-dacctl holds both segment decisions while the deadline DL is high, so the comparators reset at the deadline, ahead of the join, and their input channels leave the joined top plates. Its set gates are transistor gates with 3 um NMOS that drive the unit switch lines through inv_4. The kit's nand3_1 and a22oi_1 took 0.4 to 0.7 ns to switch those lines at ss_cold, so the segments switched after the join (doc/failures/cdac.md).
+dacctl holds both segment decisions while the deadline DL is high, so the comparators reset at the deadline, ahead of the join, and their input channels leave the joined top plates. Its set gates are transistor gates with 3 um NMOS that drive the unit switch lines through inv_4. The kit's nand3_1 and a22oi_1 took 0.4 to 0.7 ns to switch those lines at ss_cold, so the segments switched after the join (doc/failures/cdac.md). A comparator that decides as DL rises sets U while DL forces D, and at ss_cold the latch on the 46 fF lines then takes up to 1.5 ns to resolve, so the segment can still be half switched at FIRE. That is open (trip_codes).
 
 Each VTC has a PMOS cross-coupled boost pair on its own mirrored tail, which is switched off as soon as either output trips, so the lagging edge always arrives. It gives 1.33 to 1.41 times the gain at tt and ff_cold on the extracted VTCs, less than the twofold aimed at (doc/failures/vtc.md).
 
