@@ -48,14 +48,14 @@ Every converter figure below comes from the whole converter with the VTCs and th
 
 Notes on the table:
 
-- All figures without a letter, and those marked (a), are from the CI run of 2026-12-22 on a fresh clone of commit b446ab2 (`make test`). The srlatch, cmp_block, bootstrap, clkgen and dacctl benches hold no VTC. The extracted vtc_gain is the same in both configurations, and `signoff run signoff/vtc.toml` passes DRC, LVS, extraction and the planted layout fault on the same layouts (doc/vtc_layout.md). Blank cells are corners the row does not judge.
+- All figures without a letter, and those marked (a), are from the CI run of 2026-12-22 on a fresh clone of commit 3d9e6e4 (`make test`), which read the same figures as the run before it on b446ab2, whose circuits are the same. The srlatch, cmp_block, bootstrap, clkgen and dacctl benches hold no VTC. The extracted vtc_gain is the same in both configurations, and `signoff run signoff/vtc.toml` passes DRC, LVS, extraction and the planted layout fault on the same layouts (doc/vtc_layout.md). Blank cells are corners the row does not judge.
 - (b) cmp_offset with 20 samples at tt in the same run: 140 offsets from -23.61 to +23.57 mV. The bench holds no VTC. Comparators 1 and 7 carry the systematic offsets of the design review's R26, and the bench agrees within 0.84 mV with a bisection at `reltol=1e-4` on samples 1 and 4 (`make cmp-offset-reference`, run before the VTCs were extracted into the converter).
 - (c) vtc_offset with 20 samples at tt in the same run: 60 trimmed offsets from -3.27 to +2.77 mV, untrimmed sigma 6.6 mV, trim codes 7 to 13 (lo), 5 to 12 (mid) and 4 to 11 (hi). On four draws outside CI's seeds (`--samples 2 --seed 7` and `--seed 11`) the trimmed offsets stayed within -2.38 and +3.23 mV. The same row read 4.94 mV on the VTC schematics with the tail reservoir, and the extracted VTCs without it have a smaller trim step at the converter input.
 - (d) power at tt in the same run: VDD 2.638 mW, references -0.005 mW (returned) and the logic estimate 0.569 mW. A split by block on the schematics is in the srlatch failure notes.
 - (e) The ramp bench on tests/cases/threshold_samples.txt and tests/cases/overrange.txt at the tt trim codes 9, 7 and 8.
 - (f) The 128-sample ramps of the same run, each with its own search: codes 9, 7, 8 at tt, 3, 6, 11 at ss_cold, 9, 7, 7 at ss_hot and 9, 8, 8 at ff_cold, alpha 0.459, 0.477, 0.479 and 0.427. At ss_cold the lagging output of vtc_hi comes 0.14 to 0.30 ns before CAP, and first-arrival latches near a crossing decide up to 0.17 ns after it, with 4 bits undecided at CAP, while every code stays within 1 LSB (design review R31). At 300 MS/s the slow corners' searches find no codes and their fine stage is late, as before. At ss_cold an input within about 20 uV of a comparator's trip point reads up to 7 LSB off (h), so the ramp row holds for these 128 samples, not for every placement of them.
 - (g) The ramp_hot bench, the same ramp with its own search at fast transistors and passives, 1.32 V and 85 C: codes 13, 8 and 5, capture margin 1.287 ns. The ramp at the eight other crossings of supply and temperature (`make crossed-ramp`) also reads every code within 1 LSB, with codes 5 to 12 for vtc_lo and 5 to 11 for vtc_hi (doc/crossed_corners.md).
-- (h) The trip bench at ss_cold (`signoff sim signoff/fagtwostepadc.toml trip --corner ss_cold`, trim codes 3, 6 and 11) on this design, run in a copy of the tree before the CI run: 53 conversions in five passes down to 2 uV, comparator 5's trip point at +81.194 mV, and +81.1875 and +81.1934 mV read 34 and 33 for 40. A decision at the dacctl deadline leaves the segment half switched at FIRE (cdac failure notes, design review R6).
+- (h) The trip bench at ss_cold in the same run (trim codes 3, 6 and 11), and the same figures from `signoff sim signoff/fagtwostepadc.toml trip --corner ss_cold` in a copy of the tree before it: 53 conversions in five passes down to 2 uV, comparator 5's trip point at +81.194 mV, and +81.1875 and +81.1934 mV read 34 and 33 for 40. A decision at the dacctl deadline leaves the segment half switched at FIRE (cdac failure notes, design review R6).
 - The block benches at crossed corners (doc/crossed_corners.md) ran on the schematics before the tail reservoir was removed. There every block worked, and the only new miss was srlatch_resolve at ff, 85 C and 1.08 V (204 ps).
 
 Offsets are referred to the differential input. A VTC offset at the converter input is about 2.2 times its value at the VTC input, because the C-DAC passes the residue with alpha = 0.46 at tt.
@@ -112,25 +112,26 @@ Each design failure met so far has a short note in `doc/failures/`. The design r
 
 ## Simulation cost
 
-The table is from the CI run on a fresh clone of commit b446ab2 (2026-12-22, eight cores, empty HOME). It took 4,608 s (77 min) of wall time, and its two `signoff run`s used 439 and 3.1 core-minutes of CPU (user and system time). The per-bench share comes from `scripts/cost.py`, the time from each run's start to its log with one ngspice thread per run and up to eight runs sharing the machine.
+The table is from the CI run on a fresh clone of commit 3d9e6e4 (2026-12-22, eight cores, empty HOME). It took 4,118 s (69 min) of wall time, and its two `signoff run`s used 416 and 2.9 core-minutes of CPU (user and system time). The per-bench share comes from `scripts/cost.py`, the time from each run's start to its log with one ngspice thread per run and up to eight runs sharing the machine.
 
 | Bench | Runs | Core-minutes | Longest run, min |
 |---|---|---|---|
-| vtc_offset | 20 | 134.3 | 7.1 |
-| ramp (search and 129 conversions) | 4 | 118.9 | 36.8 |
-| ramp300 | 4 | 93.0 | 27.9 |
-| ramp_hot (ff, 1.32 V, 85 C) | 1 | 33.0 | 33.0 |
-| cmp_offset | 20 | 20.7 | 2.7 |
-| power | 1 | 10.9 | 10.9 |
-| tdi | 4 | 10.3 | 2.8 |
-| overrange | 4 | 7.7 | 2.3 |
-| thresholds | 1 | 4.3 | 4.3 |
-| vtc_gain, VTC configuration | 4 | 2.7 | 0.7 |
-| vtc_gain, converter configuration | 4 | 2.5 | 0.7 |
-| dacctl, vtc_boost, clkgen, cmp_block, bootstrap, srlatch | 22 | 3.1 | 0.5 |
-| all | | 441.5 | |
+| ramp (search and 129 conversions) | 4 | 118.1 | 35.7 |
+| vtc_offset | 20 | 117.6 | 6.1 |
+| ramp300 | 4 | 94.7 | 28.0 |
+| ramp_hot (ff, 1.32 V, 85 C) | 1 | 26.8 | 26.8 |
+| cmp_offset | 20 | 17.7 | 2.3 |
+| trip (53 conversions at ss_cold) | 1 | 13.5 | 13.5 |
+| power | 1 | 9.8 | 9.8 |
+| tdi | 4 | 8.2 | 2.4 |
+| overrange | 4 | 7.8 | 2.3 |
+| thresholds | 1 | 3.7 | 3.7 |
+| vtc_gain, VTC configuration | 4 | 2.6 | 0.7 |
+| vtc_gain, converter configuration | 4 | 3.2 | 0.9 |
+| dacctl, vtc_boost, clkgen, cmp_block, bootstrap, srlatch | 22 | 2.7 | 0.4 |
+| all | | 426.3 | |
 
-The wall time meets the target of 90 min and the core-minutes that of 650. This machine ran a conversion of the whole converter in 10 to 16 s under that load, against 19 to 27 s on the machine of the previous record, so a slower host of the same kind would take longer. signoff starts the runs in the order of the rows, the locked rows first, so the ramp_hot run of the project's own row ramp_ff_hot started 42 min into the run and ended it alone, about 30 min later. The search and the offset reads run on a slice that keeps only the VTCs' own latches, and KLU is used at the fine setting. A vtc_offset sample cost about 7 min, because its 21 conversions are the floor of the method and its search runs at `reltol=1e-4` so that the trimmed figure carries the calibration path rather than the solver (bench failure notes).
+The wall time meets the target of 90 min and the core-minutes that of 650. This machine ran a conversion of the whole converter in 10 to 16 s under that load, against 19 to 27 s on the machine of an earlier record, so a slower host of the same kind would take longer. signoff starts the runs in the order of the rows, the locked rows first, so the ramp_hot run of the project's own row ramp_ff_hot started 41 min into the run and the trip run a minute later; trip ended after 14 min and ramp_hot ended the run alone, 27 min after its start. The search and the offset reads run on a slice that keeps only the VTCs' own latches, and KLU is used at the fine setting. A vtc_offset sample cost about 7 min, because its 21 conversions are the floor of the method and its search runs at `reltol=1e-4` so that the trimmed figure carries the calibration path rather than the solver (bench failure notes).
 
 ## Layout of the repository
 

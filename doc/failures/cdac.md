@@ -55,10 +55,10 @@ At ss_cold a comparator whose input lies a few microvolts from its trip point de
 
 The thresholds bench places its samples on the nominal thresholds at tt, and the dacctl block bench ends its decisions 50 ps after DL is half way up, so neither meets the real trip point at ss_cold. The trip bench (benches/trip.py, row trip_codes) now finds comparator 5's trip point at ss_cold by five passes of nine to eleven held inputs on grids from 8 mV down to 2 uV, 53 whole-converter conversions, and judges every code. On the design as it stands it reads 7 LSB: +81.1875 and +81.1934 mV read 34 and 33 for 40, and the inputs that fail are spread over about 20 uV.
 
-A latch that decides at a deadline cannot be free of metastability; what can be chosen is how fast it resolves and how much time it has. DL comes about 0.73 ns before FIRE at ss_cold, and the lines need 0.25 to 0.3 ns after the latch has resolved. Three changed latches were simulated, each with a sweep outside the repository that moves OU, with a 200 ps edge like DL's, from 150 ps before to 50 ps after DL in 10 ps and then 0.5 ps steps, with the dacctl bench's 20 fF line loads, and the trip bench at ss_cold:
+A latch that decides at a deadline cannot be free of metastability; what can be chosen is how fast it resolves and how much time it has. DL comes about 0.73 ns before FIRE at ss_cold, and the lines need 0.25 to 0.3 ns after the latch has resolved. Three changed latches were simulated in copies of the tree, each with a sweep outside the repository that moves OU, with a 200 ps edge like DL's, from 150 ps before to 50 ps after DL in 10 ps and then 0.5 ps steps, with the dacctl bench's 20 fF line loads, and the trip bench at ss_cold:
 
 1. Request gates in front of two cross-coupled NOR gates, a mutual-exclusion element with the lines behind inv_4 buffers. The pair sits near 0.5 V in a contest, where both its devices are barely on at ss_cold, and resolved no faster than the lines did (a single inv_4 pair started 1 mV apart takes 0.6 ns to split at ss_cold). The extra stages raised the set delay from 240 to 390 ps at ss_cold. The trip bench read 7 LSB (+79.297 mV read 33 for 40).
-2. A small latch core on nodes of about 15 fF with a biased NMOS cross-coupled pair on a tail that is on while DL is high and neither line is set, and PMOS loads that keep the common mode high. The time constant in a contest fell to about 70 ps and the trip bench read 1 LSB, but the three buffer stages to the lines doubled the set delay (296 ps at tt, 477 ps at ss_hot from OU to U) and a dacctl bench with 31 such deadline cases (OU half way up 45 ps before to 45 ps after DL) counted 4 failed checks at ss_hot, a line pair not settled 0.5 ns after DL among them.
+2. A small latch core on nodes of about 15 fF with a biased NMOS cross-coupled pair on a tail that is on while DL is high and neither line is set, and PMOS loads that keep the common mode high. The time constant in a contest fell to about 70 ps and the trip bench read 1 LSB, but the three buffer stages to the lines doubled the set delay (296 ps at tt, 477 ps at ss_hot from OU to U) and a copy of the dacctl bench with 31 such deadline cases added (OU half way up 45 ps before to 45 ps after DL) counted 4 failed checks at ss_hot, a line pair not settled 0.5 ns after DL among them.
 3. The present latch with a small biased latch beside it that decides at the deadline and overrides the switch lines through 2 um devices. The set delays rose only from 155 to 170 ps at tt and from 235 to 264 ps at ss_hot and the trip bench read 1 LSB, but where the two latches decide differently the override takes up to 1.1 ns to turn the lines, and the same 31 cases counted 2 failed checks at tt and 4 at ss_hot.
 
 None was kept, and the row stays open. A fix needs a latch that resolves in tens of picoseconds at ss_cold without adding buffer stages to the set paths, or more time between the deadline and FIRE.
