@@ -4,10 +4,11 @@ An input at a comparator's trip point makes it decide at the dacctl deadline, an
 segment must then still settle to one pattern before FIRE, with C reporting the same
 pattern. The trip point moves with corner and offset, and the inputs that reach the
 deadline span only microvolts at it, so the bench finds the point by passes of
-conversions on ever finer grids: each pass holds PER_PASS inputs spaced by its step
-across the previous pass's bracket, and the next step is REFINE times smaller. Every
-conversion of every pass is judged against the ideal code. The code is formed from C
-and F at the recorded CAP as the encoder forms it, 8 k + m - 5 clipped to 0..63."""
+conversions on ever finer grids: the first pass holds nine inputs 8 mV apart, and each
+later pass holds eleven inputs spaced REFINE times closer across the previous pass's
+bracket and one step either side. Every conversion of every pass is judged against
+the ideal code. The code is formed from C and F at the recorded CAP as the encoder
+forms it, 8 k + m - 5 clipped to 0..63."""
 
 import argparse
 import sys
@@ -19,7 +20,6 @@ import ramp
 from fagtwostepadc import codes as codebook
 from fagtwostepadc import ngspice, waveforms
 
-PER_PASS = 9
 REFINE = 8
 PASSES = 5
 # Comparator j's nominal threshold is (j - 4) x 75 mV and the real one lies within about
@@ -75,7 +75,7 @@ def main():
 
     errors, undecided, conversions, seconds, runs = [], 0, 0, 0.0, 0
     for number in range(PASSES):
-        for attempt in range(RETRIES + 1):
+        for _ in range(RETRIES + 1):
             values = list(np.linspace(low, high, int(round((high - low) / step)) + 1))
             runs += 1
             k, m, code, loose, spent = convert(setting, timing, trims, values, f"pass{runs}")
